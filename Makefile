@@ -1,0 +1,45 @@
+MODE ?= fast
+CODE ?= 22
+CORNER ?= tt
+PYTHON ?= python3
+CONFIGS := $(filter-out %.limits.toml signoff/corners.toml,$(wildcard signoff/*.toml))
+
+export TMPDIR := /tmp
+
+.PHONY: build cosim tb synth sim mc test inl core flow datasheet clean
+
+build: cosim tb synth
+
+cosim: build/cosim/ddpm_cosim.so
+
+# vlnggen names its library after a .v source only, so it writes .so here
+build/cosim/ddpm_cosim.so: rtl/ddpm_cosim.sv rtl/ddpm_mod.sv
+	rm -rf build/cosim && mkdir -p build/cosim
+	cd build/cosim && ngspice vlnggen ../../rtl/ddpm_cosim.sv ../../rtl/ddpm_mod.sv > vlnggen.log 2>&1 || { cat vlnggen.log; exit 1; }
+	mv build/cosim/.so $@
+
+tb:
+	scripts/run_tb.sh
+
+synth: build/synth/ddpm_mod_cells.spice
+
+build/synth/ddpm_mod_cells.spice: rtl/ddpm_mod.sv flow/synth.tcl scripts/synth_spice.py
+	mkdir -p build/synth
+	env -u TERM yosys -q -l build/synth/yosys.log -c flow/synth.tcl
+	$(PYTHON) scripts/synth_spice.py
+
+sim: build
+	$(PYTHON) scripts/sim.py --mode $(MODE) --code $(CODE) --corner $(CORNER)
+
+mc: build
+	$(PYTHON) scripts/mc.py
+
+test: build
+	$(PYTHON) -m unittest discover -s tests -p 'test_*.py'
+	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+
+inl core flow datasheet:
+	@echo "make $@: not built yet (listed in signoff/pending)"; exit 1
+
+clean:
+	rm -rf build

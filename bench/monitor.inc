@@ -1,0 +1,42 @@
+* whole-monitor fixture: reference, clock, modulator through d_cosim, analog core
+* the deck gives vdd, vref_ideal, vmon, por (the power-on reset) and modex (the mode pin) and the param codeword
+
+* bench reference behind its source impedance
+rzref vref_ideal vref {zref}
+
+* 16 MHz clock with 1 ns edges
+vclk clk 0 pulse(0 {vdd} 0 1n 1n 30.25n 62.5n)
+
+* power-on reset through 1 kohm
+rpor por por_n 1k
+
+* mode and code pins
+rmode modex mode 1k
+vcode7 code7 0 {vdd*(floor(codeword/128) - 2*floor(codeword/256))}
+vcode6 code6 0 {vdd*(floor(codeword/64) - 2*floor(codeword/128))}
+vcode5 code5 0 {vdd*(floor(codeword/32) - 2*floor(codeword/64))}
+vcode4 code4 0 {vdd*(floor(codeword/16) - 2*floor(codeword/32))}
+vcode3 code3 0 {vdd*(floor(codeword/8) - 2*floor(codeword/16))}
+vcode2 code2 0 {vdd*(floor(codeword/4) - 2*floor(codeword/8))}
+vcode1 code1 0 {vdd*(floor(codeword/2) - 2*floor(codeword/4))}
+vcode0 code0 0 {vdd*(codeword - 2*floor(codeword/2))}
+
+* modulator: rtl/ddpm_mod.sv through d_cosim
+abits [clk por_n mode code7 code6 code5 code4 code3 code2 code1 code0 dec] [d_clk d_por_n d_mode d_code7 d_code6 d_code5 d_code4 d_code3 d_code2 d_code1 d_code0 d_dec] logic_in
+.model logic_in adc_bridge in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=0.1n fall_delay=0.1n
+amod [d_clk d_por_n d_mode d_code7 d_code6 d_code5 d_code4 d_code3 d_code2 d_code1 d_code0 d_dec] [d_ready d_fast d_strobe d_stream] modulator
+.model modulator d_cosim simulation="$ROOT/build/cosim/ddpm_cosim.so" delay=0.1n
+alevels [d_ready d_fast d_strobe d_stream] [ready_cell fast_cell strobe_cell stream_cell] logic_out
+.model logic_out dac_bridge out_low=0 out_high={vdd} t_rise=0.1n t_fall=0.1n
+
+* cell output resistance of the modulator's drivers
+rready ready_cell ready 1k
+rfast fast_cell fast 1k
+rstrobe strobe_cell strobe 1k
+rstream stream_cell stream 1k
+
+* analog core
+xdut vmon vref stream fast strobe ready por_n bo_n dec vdd 0 huastep
+
+* output pin load
+cbo bo_n 0 50f

@@ -1,0 +1,34 @@
+power-up with vmon below the code-22 threshold, every node from 0 V
+.include blocks/huastep.spice
+
+.param code=22
+.param modeval=1
+.param codeword={8*code}
+.param threshold={code*0.1125}
+.param slope={1.62/20u}
+.param tvdd={vdd/slope}
+.param tvref={vref/slope}
+.param tpor={1.5/slope}
+.param tstart={0.9/slope}
+.csparam tstart={tstart}
+
+* vdd and vref ramp together; reset releases at vdd = 1.5 V
+vdd vdd 0 pwl(0 0 {tvdd} {vdd})
+vpor por 0 pwl(0 0 {tpor} 0 {tpor+10n} 1.5 {tvdd} {vdd})
+vmodesrc modex 0 {modeval*vdd}
+vmonsrc vmon_ideal 0 {threshold-0.1}
+rmon vmon_ideal vmon 10
+vrefsrc vref_ideal 0 pwl(0 0 {tvref} {vref})
+.include $ROOT/bench/monitor.inc
+
+.save v(bo_n) v(vdd) v(ready)
+.control
+set num_threads=1
+tran 10n 120u uic
+let excess = v(vdd)/2 - v(bo_n)
+meas tran least min excess from=$&tstart to=120u
+meas tran tready when v(ready)=0.9 rise=1
+let margin = 1000*least
+echo "margin_mv = $&margin"
+.endc
+.end

@@ -1,0 +1,45 @@
+fast-mode trip point against a 2 mV/us falling ramp
+.include blocks/huastep.spice
+
+.param modeval=1
+.param codeword={8*code}
+.param threshold={code*0.1125}
+.param tpor=2u
+.param tanchor=48u
+.param tstop={tanchor + 90u}
+.csparam vddhalf={vdd/2}
+.csparam tstop={tstop}
+.csparam tanchor={tanchor}
+.csparam threshold={threshold}
+
+vdd vdd 0 {vdd}
+vrefsrc vref_ideal 0 {vref}
+vpor por 0 pwl(0 0 {tpor} 0 {tpor+10n} {vdd})
+vmodesrc modex 0 {modeval*vdd}
+* vmon: threshold + 80 mV until the anchor, then falling at 2 mV/us
+vmonsrc vmon_ideal 0 pwl(0 {threshold+0.08} {tanchor} {threshold+0.08} {tanchor+90u} {threshold-0.1})
+rmon vmon_ideal vmon 10
+.include $ROOT/bench/monitor.inc
+
+.save v(bo_n) v(ready) v(vmon)
+.control
+set num_threads=1
+tran 10n $&tstop
+meas tran tready when v(ready)=$&vddhalf rise=1
+let tcheck = tanchor - 4u
+meas tran bohigh min v(bo_n) from=$&tcheck to=$&tanchor
+meas tran tfall when v(bo_n)=$&vddhalf fall=1 td=$&tanchor
+meas tran vtrip find v(vmon) at=tfall
+let settled = tready + 4u
+let err = 1000*(vtrip - threshold)
+if settled > tanchor - 4u
+  echo "trip: ready too late for the anchor"
+else
+  if bohigh < vddhalf
+    echo "trip: bo_n not high before the ramp"
+  else
+    echo "err_mv = $&err"
+  end
+end
+.endc
+.end

@@ -1,0 +1,143 @@
+module ddpm_mod (
+  input  logic       clk,
+  input  logic       por_n,
+  input  logic       mode,
+  input  logic [7:0] code,
+  input  logic       dec,
+  output logic       stream,
+  output logic       strobe,
+  output logic       fast,
+  output logic       ready
+);
+
+  logic       running;
+  logic [7:0] count;
+  logic [7:0] count_next;
+  logic       wrap;
+  logic       period_mode;
+  logic       mode_changed;
+  logic [7:0] period_word;
+  logic [7:0] clamped;
+  logic [7:0] word_next;
+  logic       pulse;
+  logic       hold;
+  logic [8:0] hold_count;
+  logic       decision;
+  logic       armed;
+  logic       window;
+  logic [3:0] periods_left;
+
+  // code clamp and fast rounding
+  always_comb begin
+    if (code < 8'd128)
+      clamped = 8'd128;
+    else if (code > 8'd234)
+      clamped = 8'd234;
+    else
+      clamped = code;
+    if (mode)
+      word_next = {clamped[7:3] + {4'd0, clamped[2]}, 3'b000};
+    else
+      word_next = clamped;
+  end
+
+  // period counter
+  always_comb begin
+    wrap = !running || count == (period_mode ? 8'd31 : 8'd255);
+    count_next = wrap ? 8'd0 : count + 8'd1;
+  end
+
+  // priority multiplexer
+  always_comb begin
+    pulse = 1'b0;
+    for (int b = 7; b >= 0; b--)
+      if (count_next[b])
+        pulse = period_word[7 - b];
+  end
+
+  always_ff @(posedge clk or negedge por_n) begin
+    if (!por_n) begin
+      running      <= 1'b0;
+      count        <= 8'd0;
+      period_mode  <= 1'b0;
+      period_word  <= 8'd0;
+      mode_changed <= 1'b0;
+      stream       <= 1'b0;
+    end else begin
+      running <= 1'b1;
+      count   <= count_next;
+      stream  <= pulse;
+      if (wrap) begin
+        period_mode  <= mode;
+        period_word  <= word_next;
+        mode_changed <= running && mode != period_mode;
+      end
+    end
+  end
+
+  // hold after power-on
+  always_ff @(posedge clk or negedge por_n) begin
+    if (!por_n) begin
+      hold       <= 1'b1;
+      hold_count <= 9'd0;
+    end else if (hold && running) begin
+      hold_count <= hold_count + 9'd1;
+      if (hold_count == 9'd511)
+        hold <= 1'b0;
+    end
+  end
+
+  // decision sample inside the strobe
+  always_ff @(posedge clk or negedge por_n) begin
+    if (!por_n)
+      decision <= 1'b1;
+    else if (strobe)
+      decision <= dec;
+  end
+
+  // strobe and cutoff in the middle of slot 0
+  always_ff @(negedge clk or negedge por_n) begin
+    if (!por_n) begin
+      strobe <= 1'b0;
+      fast   <= 1'b1;
+    end else begin
+      strobe <= running && count == 8'd0;
+      if (running && count == 8'd0)
+        fast <= period_mode || hold;
+    end
+  end
+
+  // ready sequence at the end of the strobe
+  always_ff @(negedge clk or negedge por_n) begin
+    if (!por_n) begin
+      ready        <= 1'b0;
+      armed        <= 1'b0;
+      window       <= 1'b0;
+      periods_left <= 4'd5;
+    end else if (strobe && !hold) begin
+      if (!armed) begin
+        if (period_mode || periods_left == 4'd0) begin
+          ready <= 1'b1;
+          armed <= 1'b1;
+        end else begin
+          periods_left <= periods_left - 4'd1;
+        end
+      end else if (mode_changed) begin
+        window       <= 1'b1;
+        periods_left <= period_mode ? 4'd15 : 4'd4;
+        if (!decision)
+          ready <= 1'b0;
+      end else if (window) begin
+        if (periods_left == 4'd0) begin
+          window <= 1'b0;
+          ready  <= 1'b1;
+        end else begin
+          periods_left <= periods_left - 4'd1;
+          if (!decision)
+            ready <= 1'b0;
+        end
+      end
+    end
+  end
+
+endmodule

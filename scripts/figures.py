@@ -1,0 +1,51 @@
+"""Figures printed by the monitor's benches, read back from signoff sim and ngspice logs."""
+
+import math
+import re
+
+FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = (\S+)$")
+
+
+def bench_line(output, bench):
+    """Figures of the first result line of `bench` in signoff sim's output, as a dict."""
+    for line in output.splitlines():
+        if line.startswith(bench + " ") and ": " in line:
+            values = {}
+            for item in line.split(": ", 1)[1].split(", "):
+                name, _, text = item.partition("=")
+                if not name or not text:
+                    raise ValueError(f"unreadable item {item!r} in: {line}")
+                values[name] = float(text)
+            return values
+    raise ValueError(f"no result line for bench {bench}")
+
+
+def netlist_kind(output):
+    """'schematic' or 'extracted', from signoff sim's closing line."""
+    for line in output.splitlines():
+        if line.startswith("Not a sign-off."):
+            if "Schematic of" in line:
+                return "schematic"
+            if "xtracted" in line:
+                return "extracted"
+    raise ValueError("signoff sim did not say which netlist it simulated")
+
+
+def log_figure(log, name):
+    """The value echoed as 'name = value' in an ngspice log; exactly one must be there."""
+    found = [m.group(2) for m in map(FIGURE.match, log.splitlines()) if m and m.group(1) == name]
+    if len(found) != 1:
+        raise ValueError(f"{len(found)} values of {name} in the log")
+    value = float(found[0])
+    if not math.isfinite(value):
+        raise ValueError(f"{name} is not a number: {found[0]}")
+    return value
+
+
+def mean_sigma(values):
+    """Mean and sample standard deviation."""
+    if len(values) < 2:
+        raise ValueError("a standard deviation needs two samples or more")
+    mean = sum(values) / len(values)
+    variance = sum((value - mean) ** 2 for value in values) / (len(values) - 1)
+    return mean, math.sqrt(variance)

@@ -13,6 +13,32 @@ huastep is a programmable brown-out monitor for the 3.3 V analog rail (VMON) of 
                      dec ←───────────────────────────────────────────────────────────────────────┘
 ```
 
+## Results
+
+Every figure below comes from one sign-off run, `signoff run signoff/huastep.toml` on this commit's netlists (2026-12-23, on the machine that CI uses), with every block as a schematic with estimated wire loads; no block is drawn yet. Its verdict is SIGNOFF OPEN: everything that failed is on the pending list. The corners are tt (1.8 V, 27 °C), ss_cold (ss, 1.62 V, −40 °C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 85 °C, resistors and capacitors low).
+
+| row | limit | tt | ss_cold | ff_hot | status |
+|---|---|---|---|---|---|
+| trip_fast, trip point less k × 112.5 mV at codes 16, 22, 29 | ±56 mV | −0.21, −0.21, +3.78 mV | −0.21, −0.21, +3.78 mV | −0.21, −0.21, −0.22 mV | met (schematic) |
+| flag_delay, code 22, fast | ≤ 4 µs | 1.902 µs | 1.902 µs | 1.901 µs | met |
+| powerup_hold, margin of BO_N below VDD/2 | ≥ 0 mV | 450 mV | 450 mV | 450 mV | met |
+| offset, σ of 50 samples at 0.6 and 1.1 V | ≤ 5 mV | 3.09, 3.05 mV | | | met (schematic) |
+| tail_saturation at 0.6 V input | ≥ 0 mV | 82.1 mV | 38.6 mV | 117.2 mV | met |
+| power_fine, code 128 (analog 23.9, logic 19.7 µW) | ≤ 80 µW | 43.6 µW | | | met |
+| inl_fine, settle_fine, model_agree | | | | | pending: the model is not built |
+| offset_stretch | ≤ 3 mV | 3.09 mV | | | missed (stretch) |
+| project: filter_tau_fast | ≤ 4 µs | 2.93 µs | 3.57 µs | 2.33 µs | met |
+| project: filter_dc_error at codes 16, 22, 29, 234 (at VMON) | ±14 mV | −0.2 to −2.9 mV | −1.7 to +1.3 mV | −5.1 to +2.3 mV | met |
+| project: driver_edge_skew | ±100 ps | 103 ps | 51 ps | 149 ps | pending: unmet |
+| project: powerup_fine_hold, code 143, three reset phases | ≥ 0 mV | 450 mV | 450 mV | 450 mV | met |
+| project: modechange_to_fast, code 176 | ≤ 4 µs | 1.03 µs | 1.03 µs | 1.03 µs | met |
+| project: modechange_to_fine, code 176 | ≤ 16.5 µs | 15.03 µs | 15.03 µs | 15.03 µs | met |
+| project: modulator_bench, failed checks | 0 | 0 | | | met |
+
+VMON falls 4 mV between two fast decisions, so each trip figure carries up to −4 mV of that step. The powerup margins sit at VDD/2 because BO_N stays at 0 V throughout, and the least value of VDD/2 − BO_N is at VDD = 0.9 V. The power bench measures the logic as its synthesised cells in a second simulation, over one fine period of the power-on hold (see the design notes). The planted fault bo_n_stuck_low (BO_N's pull-up on the wrong rail) fails flag_delay as it must.
+
+Wall time of each bench at tt in that run (one ngspice thread a run, eight runs at once on 8 cores): preamp 1 s, filter_tau 19 s, step 33 s, powerup 48 s, trip 65 s a code, filter_dc 97 s for its four codes, modechange 42 s a direction, powerup_fine 86 s a phase, offset 26 s a sample (100 samples), power 516 s. The whole sign-off run took 16 minutes (82 minutes of CPU); the modulator's Verilator testbench is not timed separately.
+
 ## Pins
 
 | pin | direction | function |

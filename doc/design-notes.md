@@ -27,6 +27,8 @@ lvt pfets at L = 0.35 µm leaked about 0.4 µA each at ff, 85 °C. lvt is now us
 The offset bench, which holds no XSPICE device, gave wrong and chattering decisions with a 5 ns print step: at the default truncation tolerance (trtol = 7) ngspice stepped over the StrongARM's regeneration and settled in the wrong state even at −50 mV of input. Benches with d_cosim already ran at trtol = 1, which ngspice forces for XSPICE devices. Every simulation of the configuration now runs with trtol = 1, and the offset bench then shows no chatter.
 
 ## Driver edges
+Three sizings were tried against the 0.1 ns edge-skew budget, each at the three corners in a sweep deck of the driver, the filter and the preamp input (not kept as a bench): the first driver below (skew 0.31 to 0.34 ns), the one that is kept, and wider lvt pfets of 16 to 20 µm. The widest meets the skew (−0.05 to 0.09 ns) but its pulse area then exceeds the input width by 0.13 to 0.31 ns, against 0.03 to 0.1 ns for the kept sizing, and the pulse area is what moves the DAC level. The project row driver_edge_skew stays unmet and listed.
+
 The first driver (input stage 1 µm and 0.5 µm, pfet_01v8_lvt of 8 µm, nfet of 1 µm) rose in 0.64 ns and fell in 0.29 ns into the filter, because the nfet's VGS is VDD while the pfet's is only VREF. The nfet went down to 0.7 µm, the lvt pfet up to 12 µm and the input stage to 2 µm each, which brings the edge skew to the figures of the filter_tau bench (project row driver_edge_skew) and its pulse area near the input width.
 
 ## Driver and transmission gate resistance
@@ -34,3 +36,6 @@ With an lvt pfet of 4 µm in the driver and in the transmission gate, the resist
 
 ## Seeds for mismatch runs
 A hand-written deck that sets `.option seed=N` after a header that already sets a seed keeps the first seed (ngspice warns of several seed options), so every sample is the same sample. The sign-off benches take their seeds from the sign-off command, which writes one seed option per run.
+
+## Power bench too slow with the cells beside the core
+With the modulator's 176 cells at transistor level beside the analog core, ngspice advanced about 1 µs of the run in a minute or more (a 6 µs trial took 4 to 6 minutes), so reaching `ready` in fine mode (114 µs) and averaging one fine period after it would have taken over two hours, beyond CI's time. The power bench now runs two simulations at the same corner: the analog core with the modulator through d_cosim, averaged over the fine period after `ready`, and the cells alone (with KLU), averaged over one fine period inside the 512-clock hold. In that period the cells count and send the fine stream exactly as after `ready`, and the hold counter also runs, so the logic figure is an upper bound for the logic after `ready`.

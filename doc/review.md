@@ -9,7 +9,7 @@ Each finding of the plan's design review (huastep design review, findings R1 to 
 | R3 the filter started from VREF in the power-up bench | counter cleared and stream held at 0 while POR_N is low; the powerup bench starts every node at 0 V and ramps VREF with VDD | powerup bench (uic), row powerup_hold; modulator bench checks the stream during reset |
 | R4 trip and step stimuli not anchored after `ready` | stimulus after `ready` plus two decisions, BO_N checked high for 4 µs first, a missing fall fails | trip and step benches; the planted fault bo_n_stuck_low must fail row flag_delay |
 | R5 false release in fine mode after reset | `fast` changes only with a strobe; fine mode waits 5 fine periods for `ready` | modulator bench (hold and ready timing), powerup_fine bench, project row powerup_fine_hold |
-| R6 the power row left the logic out | the power bench runs the modulator as its synthesised sky130_fd_sc_hd cells and prints the analog and logic parts | power bench, row power_fine |
+| R6 the power row left the logic out | the power bench runs the modulator as its synthesised sky130_fd_sc_hd cells and prints the analog and logic parts; the cells run in a second simulation over one fine period of the power-on hold (see the design notes) | power bench, row power_fine |
 | R7 missing trip-budget terms | preamp loads near 120 kΩ with a 6 µA tail, pfet_01v8_lvt on VREF | preamp bench prints τ_p and gain; trip bench, row trip_fast; driver edges in the filter_tau bench |
 | R8 a stopped clock freezes BO_N | planned: a clock-free strobe watchdog in the latch block | not built yet; listed in the pending list, and the datasheet states the behaviour |
 | R9 fast code truncated | fast code is (CODE + 4) >> 3 | modulator bench (every CODE against a reference) |

@@ -6,6 +6,8 @@ CONFIGS := $(filter-out %.limits.toml signoff/corners.toml,$(wildcard signoff/*.
 
 export TMPDIR := /tmp
 
+.DELETE_ON_ERROR:
+
 .PHONY: build cosim tb synth sim mc test inl core flow datasheet clean
 
 build: cosim tb synth
@@ -18,7 +20,9 @@ build/cosim/ddpm_cosim.so: rtl/ddpm_cosim.sv rtl/ddpm_mod.sv
 	cd build/cosim && ngspice vlnggen ../../rtl/ddpm_cosim.sv ../../rtl/ddpm_mod.sv > vlnggen.log 2>&1 || { cat vlnggen.log; exit 1; }
 	mv build/cosim/.so $@
 
-tb:
+tb: build/tb/ddpm_mod_tb.log
+
+build/tb/ddpm_mod_tb.log: rtl/ddpm_mod.sv tests/ddpm_mod_tb.sv scripts/run_tb.sh
 	scripts/run_tb.sh
 
 synth: build/synth/ddpm_mod_cells.spice

@@ -35,6 +35,8 @@ Every figure below comes from one sign-off run, `signoff run signoff/huastep.tom
 | project: modechange_to_fine, code 176 | ≤ 16.5 µs | 15.03 µs | 15.03 µs | 15.03 µs | met |
 | project: modulator_bench, failed checks | 0 | 0 | | | met |
 
+`make mc` on the same netlists gave means of −0.18 mV at 0.6 V and −0.19 mV at 1.1 V, with the same σ.
+
 VMON falls 4 mV between two fast decisions, so each trip figure carries up to −4 mV of that step. The powerup margins sit at VDD/2 because BO_N stays at 0 V throughout, and the least value of VDD/2 − BO_N is at VDD = 0.9 V. The power bench measures the logic as its synthesised cells in a second simulation, over one fine period of the power-on hold (see the design notes). The planted fault bo_n_stuck_low (BO_N's pull-up on the wrong rail) fails flag_delay as it must.
 
 Wall time of each bench at tt in that run (one ngspice thread a run, eight runs at once on 8 cores): preamp 1 s, filter_tau 19 s, step 33 s, powerup 48 s, trip 65 s a code, filter_dc 97 s for its four codes, modechange 42 s a direction, powerup_fine 86 s a phase, offset 26 s a sample (100 samples), power 516 s. The whole sign-off run took 16 minutes (82 minutes of CPU); the modulator's Verilator testbench is not timed separately.

@@ -11,5 +11,5 @@ Each finding of the plan's design review (huastep design review, findings R1 to 
 | R5 false release in fine mode after reset | `fast` changes only with a strobe; fine mode waits 5 fine periods for `ready` | modulator bench (hold and ready timing), powerup_fine bench, project row powerup_fine_hold |
 | R6 the power row left the logic out | the power bench runs the modulator as its synthesised sky130_fd_sc_hd cells and prints the analog and logic parts; the cells run in a second simulation over one fine period of the power-on hold (see the design notes) | power bench, row power_fine |
 | R7 missing trip-budget terms | preamp loads near 120 kΩ with a 6 µA tail, pfet_01v8_lvt on VREF | preamp bench prints τ_p and gain; trip bench, row trip_fast; driver edges in the filter_tau bench |
-| R8 a stopped clock freezes BO_N | planned: a clock-free strobe watchdog in the latch block | not built yet; listed in the pending list, and the datasheet states the behaviour |
+| R8 a stopped clock freezes BO_N | planned: a clock-free strobe watchdog in the latch block | not built yet; listed in the pending list, and the README states the behaviour |
 | R9 fast code truncated | fast code is (CODE + 4) >> 3 | modulator bench (every CODE against a reference) |

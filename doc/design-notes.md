@@ -24,7 +24,7 @@ Minimum-size cross-coupled nfets carried about 20 mV σ each and reached the inp
 lvt pfets at L = 0.35 µm leaked about 0.4 µA each at ff, 85 °C. lvt is now used only where the 0.9 V requirement needs it (the POR_N path and the BO_N pull-down), with lvt pfets at L = 1 µm.
 
 ## Regeneration stepped over by the simulator
-The offset bench, which holds no XSPICE device, gave wrong and chattering decisions with a 5 ns print step: at the default truncation tolerance (trtol = 7) ngspice stepped over the StrongARM's regeneration and settled in the wrong state even at −50 mV of input. Benches with d_cosim already ran at trtol = 1, which ngspice forces for XSPICE devices. Every simulation of the configuration now runs with trtol = 1, and the offset bench then shows no chatter.
+The offset bench, which holds no XSPICE device, gave wrong and chattering decisions with a 5 ns print step: at the default truncation tolerance (trtol = 7) ngspice stepped over the StrongARM's regeneration and settled in the wrong state even at −50 mV of input. Benches with d_cosim already ran at trtol = 1, which ngspice forces for XSPICE devices. The offset bench now sets trtol = 1 itself and then shows no chatter.
 
 ## Driver edges
 Three sizings were tried against the 0.1 ns edge-skew budget, each at the three corners in a sweep deck of the driver, the filter and the preamp input (not kept as a bench): the first driver below (skew 0.31 to 0.34 ns), the one that is kept, and wider lvt pfets of 16 to 20 µm. The widest meets the skew (−0.05 to 0.09 ns) but its pulse area then exceeds the input width by 0.13 to 0.31 ns, against 0.03 to 0.1 ns for the kept sizing, and the pulse area is what moves the DAC level. The project row driver_edge_skew stays unmet and listed.

@@ -43,7 +43,7 @@ def main():
     (folder / "netlist.spice").write_text(netlist.read_text())
     (folder / "core.spice").write_text(core_subcircuit())
     (folder / "monitor.inc").write_text((ROOT / "bench/monitor.inc").read_text().replace("$ROOT", str(ROOT)))
-    (folder / "sc_hd.spice").write_text(KIT_CELLS.read_text())
+    (folder / "sc_hd.spice").write_text(f".include {KIT_CELLS}\n")
     (folder / "ddpm_mod_cells.spice").write_text(cells.read_text())
     for deck in ("power_analog.sp", "power_logic.sp"):
         (folder / deck).write_text((ROOT / "bench" / deck).read_text())

@@ -8,7 +8,7 @@ export TMPDIR := /tmp
 
 .DELETE_ON_ERROR:
 
-.PHONY: build cosim tb synth sim mc test inl core flow datasheet clean
+.PHONY: build cosim tb synth sim mc crossings test inl core flow datasheet clean
 
 build: cosim tb synth
 
@@ -37,6 +37,9 @@ sim: build
 
 mc: build
 	$(PYTHON) scripts/mc.py
+
+crossings: build
+	$(PYTHON) scripts/crossings.py
 
 test: build
 	$(PYTHON) -m unittest discover -s tests -p 'test_*.py'

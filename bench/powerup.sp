@@ -21,7 +21,7 @@ rmon vmon_ideal vmon 10
 vrefsrc vref_ideal 0 pwl(0 0 {tvref} {vref})
 .include $ROOT/bench/monitor.inc
 
-.save v(bo_n) v(vdd) v(ready)
+.save v(bo_n) v(vdd) v(ready) v(strobe) v(xdut.vdac) v(xdut.vdiv)
 .control
 set num_threads=1
 tran 10n 120u uic
@@ -30,5 +30,22 @@ meas tran least min excess from=$&tstart to=120u
 meas tran tready when v(ready)=0.9 rise=1
 let margin = 1000*least
 echo "margin_mv = $&margin"
+* comparator input at each strobe after ready (every 2 us), referred to vmon
+let inputleast = 1
+let strobes = 0
+meas tran tfirst when v(strobe)=0.9 rise=1 td=$&tready
+while tfirst + strobes*2u < 119.5u
+  let tstrobe = tfirst + strobes*2u
+  meas tran vdacnow find v(xdut.vdac) at=$&tstrobe
+  meas tran vdivnow find v(xdut.vdiv) at=$&tstrobe
+  let inputleast = min(inputleast, 3*(vdacnow - vdivnow))
+  let strobes = strobes + 1
+end
+let inputmargin = 1000*inputleast
+if strobes > 30
+  echo "input_margin_mv = $&inputmargin"
+else
+  echo "powerup: too few strobes after ready"
+end
 .endc
 .end

@@ -9,7 +9,4 @@ xmn1 inb in vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4
 xmp2 out inb vref vref sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 nf=6 ad=1.74 as=2.32 pd=13.74 ps=18.32
 * small nfet: its vgs = vdd edge would otherwise be far faster than the pfet's
 xmn2 out inb vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 nf=1 ad=0.203 as=0.203 pd=1.98 ps=1.98
-* estimated wire load, removed when drawn
-cw1 inb vss 2f
-cw2 out vss 5f
 .ends driver

@@ -11,43 +11,43 @@ xmn3 in fastp mid vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=
 * lvt pfet in an n-well at vref passes vref; its gate at vdd > vref turns it hard off
 xmp3 in fastb mid vref sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 * r_sw: 27 units of 100 kohm, 90 % of r_f
-xrs1  in  s1  vss sky130_fd_pr__res_high_po w=0.5 l=149
-xrs2  s1  s2  vss sky130_fd_pr__res_high_po w=0.5 l=149
-xrs3  s2  s3  vss sky130_fd_pr__res_high_po w=0.5 l=149
-xrs4  s3  s4  vss sky130_fd_pr__res_high_po w=0.5 l=149
-xrs5  s4  s5  vss sky130_fd_pr__res_high_po w=0.5 l=149
-xrs6  s5  s6  vss sky130_fd_pr__res_high_po w=0.5 l=149
-xrs7  s6  s7  vss sky130_fd_pr__res_high_po w=0.5 l=149
-xrs8  s7  s8  vss sky130_fd_pr__res_high_po w=0.5 l=149
-xrs9  s8  s9  vss sky130_fd_pr__res_high_po w=0.5 l=149
-xrs10 s9  s10 vss sky130_fd_pr__res_high_po w=0.5 l=149
-xrs11 s10 s11 vss sky130_fd_pr__res_high_po w=0.5 l=149
-xrs12 s11 s12 vss sky130_fd_pr__res_high_po w=0.5 l=149
-xrs13 s12 s13 vss sky130_fd_pr__res_high_po w=0.5 l=149
-xrs14 s13 s14 vss sky130_fd_pr__res_high_po w=0.5 l=149
-xrs15 s14 s15 vss sky130_fd_pr__res_high_po w=0.5 l=149
-xrs16 s15 s16 vss sky130_fd_pr__res_high_po w=0.5 l=149
-xrs17 s16 s17 vss sky130_fd_pr__res_high_po w=0.5 l=149
-xrs18 s17 s18 vss sky130_fd_pr__res_high_po w=0.5 l=149
-xrs19 s18 s19 vss sky130_fd_pr__res_high_po w=0.5 l=149
-xrs20 s19 s20 vss sky130_fd_pr__res_high_po w=0.5 l=149
-xrs21 s20 s21 vss sky130_fd_pr__res_high_po w=0.5 l=149
-xrs22 s21 s22 vss sky130_fd_pr__res_high_po w=0.5 l=149
-xrs23 s22 s23 vss sky130_fd_pr__res_high_po w=0.5 l=149
-xrs24 s23 s24 vss sky130_fd_pr__res_high_po w=0.5 l=149
-xrs25 s24 s25 vss sky130_fd_pr__res_high_po w=0.5 l=149
-xrs26 s25 s26 vss sky130_fd_pr__res_high_po w=0.5 l=149
-xrs27 s26 mid vss sky130_fd_pr__res_high_po w=0.5 l=149
+* 0.35 um is the narrowest drawable res_high_po; matching only sets tau here
+xrs1  in  s1  vss sky130_fd_pr__res_high_po_0p35 l=100
+xrs2  s1  s2  vss sky130_fd_pr__res_high_po_0p35 l=100
+xrs3  s2  s3  vss sky130_fd_pr__res_high_po_0p35 l=100
+xrs4  s3  s4  vss sky130_fd_pr__res_high_po_0p35 l=100
+xrs5  s4  s5  vss sky130_fd_pr__res_high_po_0p35 l=100
+xrs6  s5  s6  vss sky130_fd_pr__res_high_po_0p35 l=100
+xrs7  s6  s7  vss sky130_fd_pr__res_high_po_0p35 l=100
+xrs8  s7  s8  vss sky130_fd_pr__res_high_po_0p35 l=100
+xrs9  s8  s9  vss sky130_fd_pr__res_high_po_0p35 l=100
+xrs10 s9  s10 vss sky130_fd_pr__res_high_po_0p35 l=100
+xrs11 s10 s11 vss sky130_fd_pr__res_high_po_0p35 l=100
+xrs12 s11 s12 vss sky130_fd_pr__res_high_po_0p35 l=100
+xrs13 s12 s13 vss sky130_fd_pr__res_high_po_0p35 l=100
+xrs14 s13 s14 vss sky130_fd_pr__res_high_po_0p35 l=100
+xrs15 s14 s15 vss sky130_fd_pr__res_high_po_0p35 l=100
+xrs16 s15 s16 vss sky130_fd_pr__res_high_po_0p35 l=100
+xrs17 s16 s17 vss sky130_fd_pr__res_high_po_0p35 l=100
+xrs18 s17 s18 vss sky130_fd_pr__res_high_po_0p35 l=100
+xrs19 s18 s19 vss sky130_fd_pr__res_high_po_0p35 l=100
+xrs20 s19 s20 vss sky130_fd_pr__res_high_po_0p35 l=100
+xrs21 s20 s21 vss sky130_fd_pr__res_high_po_0p35 l=100
+xrs22 s21 s22 vss sky130_fd_pr__res_high_po_0p35 l=100
+xrs23 s22 s23 vss sky130_fd_pr__res_high_po_0p35 l=100
+xrs24 s23 s24 vss sky130_fd_pr__res_high_po_0p35 l=100
+xrs25 s24 s25 vss sky130_fd_pr__res_high_po_0p35 l=100
+xrs26 s25 s26 vss sky130_fd_pr__res_high_po_0p35 l=100
+xrs27 s26 mid vss sky130_fd_pr__res_high_po_0p35 l=100
 * r_keep: 3 units, 10 % of r_f, sets tau_fast with c_f
-xrk1 mid k1   vss sky130_fd_pr__res_high_po w=0.5 l=149
-xrk2 k1  k2   vss sky130_fd_pr__res_high_po w=0.5 l=149
-xrk3 k2  vdac vss sky130_fd_pr__res_high_po w=0.5 l=149
-* c_f = 10 pF as four 2.5 pF mim units
-xc1 vdac vss sky130_fd_pr__cap_mim_m3_1 w=35 l=35
-xc2 vdac vss sky130_fd_pr__cap_mim_m3_1 w=35 l=35
-xc3 vdac vss sky130_fd_pr__cap_mim_m3_1 w=35 l=35
-xc4 vdac vss sky130_fd_pr__cap_mim_m3_1 w=35 l=35
-* estimated wire load, removed when drawn
-cw1 in vss 20f
-cw2 mid vss 10f
+xrk1 mid k1   vss sky130_fd_pr__res_high_po_0p35 l=100
+xrk2 k1  k2   vss sky130_fd_pr__res_high_po_0p35 l=100
+xrk3 k2  vdac vss sky130_fd_pr__res_high_po_0p35 l=100
+* c_f = 10.2 pF as six 1.7 pF mim units; 30 um is the largest drawable unit
+xc1 vdac vss sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+xc2 vdac vss sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+xc3 vdac vss sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+xc4 vdac vss sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+xc5 vdac vss sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+xc6 vdac vss sky130_fd_pr__cap_mim_m3_1 w=29 l=29
 .ends filter

@@ -79,12 +79,4 @@ xg1pc gate_b por_in vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 nf=1 ad=0.121
 xg2n bo_n gate_b vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ lvt, pulls the 50 fF pin low at 0.9 V
 xg2p bo_n gate_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 50 fF pin load in about a nanosecond
 
-* wiring
-cw1 inp vss 5f $ estimated wire load, removed when drawn
-cw2 inn vss 5f $ estimated wire load, removed when drawn
-cw3 outn vss 1f $ estimated wire load, removed when drawn
-cw4 outp vss 1f $ estimated wire load, removed when drawn
-cw5 clock vss 3f $ estimated wire load, removed when drawn
-cw6 dec vss 5f $ estimated wire load, removed when drawn
-cw7 bo_n vss 5f $ estimated wire load, removed when drawn
 .ends latch

@@ -1,4 +1,4 @@
-"""make sim: the whole monitor against the 2 mV/us ramp and the 200 mV step at one corner."""
+"""make sim: the whole monitor against a falling VMON ramp (and, in fast mode, the 200 mV step) at one corner."""
 
 import argparse
 import subprocess
@@ -10,7 +10,7 @@ CONFIG = "signoff/huastep.toml"
 
 
 def run(bench, corner, code):
-    command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--at", f"code={code}",
+    command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--at", f"code={code}", "--samples", "0",
                "--out", f"build/make_sim/{bench}_{corner}_{code}"]
     result = subprocess.run(command, capture_output=True, text=True)
     output = result.stdout + result.stderr
@@ -25,8 +25,18 @@ def main():
     parser.add_argument("--code", type=int, required=True)
     parser.add_argument("--corner", choices=["tt", "ss_cold", "ff_hot"], required=True)
     args = parser.parse_args()
-    if args.mode != "fast":
-        sys.exit("make sim: fine mode has no trip or step bench yet")
+    if args.mode == "fine":
+        if not 128 <= args.code <= 234:
+            sys.exit("make sim: the fine CODE must lie in 128..234")
+        trip = run("trip_fine", args.corner, args.code)
+        threshold = args.code * 0.0140625
+        vtrip = bench_line(trip, "trip_fine").get("vtrip")
+        if vtrip is None:
+            sys.exit("make sim: the fine trip bench gave no figure; see build/make_sim")
+        print(f"fine mode, CODE {args.code}, {args.corner}, {netlist_kind(trip)}")
+        print(f"trip voltage {vtrip:.4f} V against {threshold:.4f} V ({1000 * (vtrip - threshold):+.1f} mV), VMON falling at 0.25 mV/us")
+        print("flag delay: not measured in fine mode (the step bench runs fast mode)")
+        return
     if not 16 <= args.code <= 29:
         sys.exit("make sim: the fast code must lie in 16..29 (CODE = 8k is clamped to 128..234)")
 
@@ -41,7 +51,6 @@ def main():
     print(f"fast mode, code {args.code} (CODE = {8 * args.code}), {args.corner}, {' and '.join(sorted(kinds))}")
     print(f"trip voltage {vtrip:.4f} V against {threshold:.4f} V ({1000 * (vtrip - threshold):+.1f} mV), VMON falling at 2 mV/us")
     print(f"flag delay {delay:.3f} us after a step from 100 mV above to 100 mV below the threshold")
-
 
 if __name__ == "__main__":
     main()

@@ -2,15 +2,16 @@ MODE ?= fast
 CODE ?= 22
 CORNER ?= tt
 PYTHON ?= python3
+PDK_ROOT ?= /opt/pdk
 CONFIGS := $(filter-out %.limits.toml signoff/corners.toml,$(wildcard signoff/*.toml))
 
 export TMPDIR := /tmp
 
 .DELETE_ON_ERROR:
 
-.PHONY: build cosim tb synth sim mc crossings test inl core flow datasheet clean
+.PHONY: build cosim tb synth layout sim mc crossings test core inl flow datasheet clean
 
-build: cosim tb synth
+build: cosim tb synth layout
 
 cosim: build/cosim/ddpm_cosim.so
 
@@ -32,6 +33,13 @@ build/synth/ddpm_mod_cells.spice: rtl/ddpm_mod.sv flow/synth.tcl scripts/synth_s
 	env -u TERM yosys -q -l build/synth/yosys.log -c flow/synth.tcl
 	$(PYTHON) scripts/synth_spice.py
 
+layout: build/layout/core.gds
+
+build/layout/core.gds: layout/core.tcl
+	mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/core.tcl > build/layout/magic.log 2>&1 < /dev/null || { cat build/layout/magic.log; exit 1; }
+	test -s $@ || { cat build/layout/magic.log; exit 1; }
+
 sim: build
 	$(PYTHON) scripts/sim.py --mode $(MODE) --code $(CODE) --corner $(CORNER)
 
@@ -45,7 +53,12 @@ test: build
 	$(PYTHON) -m unittest discover -s tests -p 'test_*.py'
 	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
-inl core flow datasheet:
+# drawn core: its own checks, then every locked row on its extraction
+core: build
+	signoff run signoff/core.toml
+	signoff run signoff/huastep.toml
+
+inl flow datasheet:
 	@echo "make $@: not built yet (listed in signoff/pending)"; exit 1
 
 clean:

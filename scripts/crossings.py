@@ -12,14 +12,14 @@ CONFIG = "bench/crossings.toml"
 OUT = Path("build/crossings")
 DOC = Path("doc/crossings.md")
 
-# block: its shortest bench
+# block: its shortest bench, the settings that the bench needs, and the figures reported beside its rows
 BENCHES = {
-    "preamp": "preamp",
-    "driver and filter": "filter_tau",
-    "latch (with the preamp)": "offset",
-    "divider and core, kickback": "kick",
-    "whole monitor, flag delay": "step",
-    "whole monitor, power-up": "powerup",
+    "preamp": ("preamp", [], ["gain", "tau_ns"]),
+    "driver and filter": ("filter_tau", [], ["tau_fast_us", "tau_fine_us", "edge_skew_ps"]),
+    "preamp and latch in the core": ("offset", ["--at", "vcm=0.6"], ["vos_mv", "chatter_mv"]),
+    "divider and core, kickback": ("kick", [], ["max_mv"]),
+    "whole monitor, flag delay": ("step", [], ["delay_us"]),
+    "whole monitor, power-up": ("powerup", [], ["margin_mv", "input_margin_mv"]),
 }
 
 ROW = re.compile(r"^row (\w+), ([^:]+): (.*) at (\S+)(.*)$")
@@ -30,16 +30,23 @@ def crossings():
         return [corner["name"] for corner in tomllib.load(config)["corner"]]
 
 
-def run(corner, bench):
-    """Row lines that signoff sim printed for one bench at one crossing, as (row, status, figure, where)."""
+def figures(output, bench, corner, names):
+    """Named figures from the bench's result line, as 'name value' text; a missing one says so."""
+    for line in output.splitlines():
+        if line.startswith(f"{bench} {corner}") and ": " in line:
+            items = dict(item.split("=", 1) for item in line.split(": ", 1)[1].split(", ") if "=" in item)
+            return ", ".join(f"{name} {float(items[name]):.4g}" if name in items else f"{name} missing" for name in names)
+    return "no result line"
+
+
+def run(corner, bench, extra, names):
+    """Rows that signoff sim judged for one bench at one crossing, as (row, status, figure), and its figures."""
     out = OUT / corner / bench
-    command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", "0", "--out", str(out)]
+    command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", "0", *extra, "--out", str(out)]
     result = subprocess.run(command, capture_output=True, text=True)
     output = result.stdout + result.stderr
     (OUT / corner).mkdir(parents=True, exist_ok=True)
     (OUT / corner / f"{bench}.log").write_text(output)
-    if result.returncode != 0:
-        return [("(bench)", "failed to run", f"signoff sim exit {result.returncode}", corner)]
     rows = []
     for line in output.splitlines():
         if not line.startswith("row "):
@@ -50,10 +57,12 @@ def run(corner, bench):
         name, status, figure, where, rest = match.groups()
         if where != corner:
             raise ValueError(f"row at {where}, expected {corner}: {line}")
-        rows.append((name, status, figure, (where + rest).strip()))
-    if not rows:
-        return [("(bench)", "printed no row", "", corner)]
-    return rows
+        rows.append((name + rest, status, figure))
+    # signoff sim exits non-zero when a row is missed; a run with neither rows nor figures failed
+    shown = figures(output, bench, corner, names)
+    if result.returncode != 0 and not rows:
+        rows.append(("(bench)", "failed to run", f"signoff sim exit {result.returncode}"))
+    return rows, shown
 
 
 def main():
@@ -61,9 +70,9 @@ def main():
     parser.add_argument("--jobs", type=int, default=4)
     args = parser.parse_args()
     corners = crossings()
-    jobs = [(corner, block, bench) for corner in corners for block, bench in BENCHES.items()]
+    jobs = [(corner, block, *BENCHES[block]) for corner in corners for block in BENCHES]
     with ThreadPoolExecutor(args.jobs) as pool:
-        results = list(pool.map(lambda job: run(job[0], job[2]), jobs))
+        results = list(pool.map(lambda job: run(job[0], job[2], job[3], job[4]), jobs))
 
     lines = [
         "# Crossings",
@@ -73,17 +82,20 @@ def main():
         "signoff/huastep.toml configures. Each row is judged against its limit at that crossing.",
         "Do not edit by hand.",
         "",
-        "| crossing | block | row | figure | status |",
-        "|---|---|---|---|---|",
+        "| crossing | block | bench figures | row | row figure | status |",
+        "|---|---|---|---|---|---|",
     ]
     missed = 0
-    for (corner, block, bench), rows in zip(jobs, results):
-        for name, status, figure, where in rows:
-            detail = where[len(corner):].strip()
-            lines.append(f"| {corner} | {block} | {name}{' ' + detail if detail else ''} | {figure} | {status} |")
+    total = 0
+    for (corner, block, bench, _, _), (rows, shown) in zip(jobs, results):
+        if not rows:
+            lines.append(f"| {corner} | {block} | {shown} | | | no row at this crossing |")
+        for name, status, figure in rows:
+            lines.append(f"| {corner} | {block} | {shown} | {name.strip()} | {figure} | {status} |")
+            total += 1
             if not status.startswith("met"):
                 missed += 1
-    lines += ["", f"{missed} row results of {sum(len(rows) for rows in results)} are not met."]
+    lines += ["", f"{missed} row results of {total} are not met."]
     DOC.write_text("\n".join(lines) + "\n")
     print("\n".join(lines))
     return 0

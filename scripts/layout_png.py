@@ -1,0 +1,30 @@
+"""Picture of the drawn core for the datasheet: KLayout's layer colours, white background."""
+
+import os
+import sys
+
+import klayout.db as db
+import klayout.lay as lay
+
+GDS = "build/layout/core.gds"
+PNG = "doc/core_layout.png"
+
+
+def main():
+    if not os.path.isfile(GDS):
+        sys.exit(f"layout_png: no {GDS}; run make layout")
+    view = lay.LayoutView()
+    view.load_layout(GDS, 0)
+    view.load_layer_props(os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech/klayout/tech/sky130A.lyp"))
+    view.max_hier()
+    view.set_config("background-color", "#ffffff")
+    view.set_config("grid-visible", "false")
+    view.zoom_fit()
+    box = view.box()
+    width = 900
+    view.save_image(PNG, width, int(width * box.height() / box.width()))
+    print(f"layout_png: wrote {PNG}")
+
+
+if __name__ == "__main__":
+    main()

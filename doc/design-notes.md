@@ -39,3 +39,24 @@ A hand-written deck that sets `.option seed=N` after a header that already sets 
 
 ## Power bench too slow with the cells beside the core
 With the modulator's 176 cells at transistor level beside the analog core, ngspice advanced about 1 µs of the run in a minute or more (a 6 µs trial took 4 to 6 minutes), so reaching `ready` in fine mode (114 µs) and averaging one fine period after it would have taken over two hours, beyond CI's time. The power bench now runs two simulations at the same corner: the analog core with the modulator through d_cosim, averaged over the fine period after `ready`, and the cells alone (with KLU), averaged over one fine period inside the 512-clock hold. In that period the cells count and send the fine stream exactly as after `ready`, and the hold counter also runs, so the logic figure is an upper bound for the logic after `ready`.
+
+## Drawable resistor and capacitor units
+The filter's 0.5 µm res_high_po units and 35 µm MIM units, and the preamp's 1350 µm bias resistor, cannot be drawn by the kit's generators, which give res_high_po only in fixed widths and MIM units of at most 30 × 30 µm. The filter now uses units of 0.35 µm by 100 µm (100.5 kΩ at tt) and six MIM units of 29 × 29 µm (10.2 pF against 10 pF before); the preamp's loads are two 72.5 µm units a side, so they can be interdigitated, and its bias resistor is nine 150 µm units. The schematic names the devices that the layout draws (sky130_fd_pr__res_high_po_0p35), so LVS and the extracted netlist simulate the same models.
+
+## Kickback on vdiv
+The divider node has a Thevenin resistance of 267 kΩ and only the preamp's gate and wiring on it, so each strobe edge kicked it by −12 and +10.5 mV through the pair's gate-drain capacitance (tt, schematic). A MIM hold capacitor on vdiv inside the core fixes it at the cause. One 29 µm unit (1.7 pF, τ 0.45 µs) still left 1.1 mV at tt in the kick bench, over the project's 1 mV row, so two units (3.4 pF, τ 0.9 µs) are used, which gave 0.56 mV. The larger τ adds at most about 0.6 µs to the flag delay and 1.8 mV of lag at VMON on the 2 mV/µs ramp.
+
+## Offset bench strobed faster than the monitor
+The offset bench drove both inputs from 1 kΩ and strobed at 4 MHz, so it saw none of the kickback on the weak vdiv input, and at that rate a kick through the divider's resistance would not decay between strobes as it does in use. The bench now drives vdiv through 266.7 kΩ, holds vdac from 100 Ω, and strobes at the fast-mode rate (2 µs) with 0.5 mV a strobe on a ±16 mV ramp.
+
+## Layout: the latch decided the wrong way on the extracted core
+The first drawn comparator region passed LVS, but its extraction decided +4 mV and +1 mV inputs the wrong way at tt. The latch's outn node carried 18.7 fF against 16.3 fF on outp, because its track ran beside the clock track (2.53 fF of clock coupling against 0.52 fF). The two latch outputs now run on neighbouring tracks between shields (VSS in the gate channels, VDD in the source and drain channel), with the clock on the outermost track; the loads are 19.10 and 19.14 fF and the decisions match the schematic.
+
+## Layout: resistors extracted as generic poly
+The filter's resistors first extracted as res_generic_po and LVS failed. Magic 8.3.629 writes the resistor implant layer (RPM) only on the first GDS-style pass of a session: a full DRC check or a second GDS write before the real one leaves it out. The layout script writes the GDS before anything else reads the layout.
+
+## Layout: generator widths and MIM placement
+The kit's MOS generator takes the width of one finger, while the schematic gives the total width with nf, so the latch's input pair first extracted at W = 8 µm instead of 4; it is drawn with w = 2, nf = 2. The MIM generator's bounding box is not centred on its origin, and centring it moved the units 0.73 µm, into the 1.34 µm keep-out between a MIM and other met3 (capm.11); every device is placed by its origin. A strap from the hold capacitor's bottom plate that stopped above the VSS riser left the plate open in LVS, and was extended to the riser.
+
+## Layout: a second vdiv hold unit
+The comparator region was drawn with one 29 µm hold unit on vdiv; the second (see Kickback on vdiv) sits in the top cell above the DAC region, its top plate reached from the vdiv riser in met4 and its bottom plate tied to the VSS shield beside that riser. Stacking a cap_mim_m3_2 on the first unit was tried in Magic and rejected: the extraction shorted the lower unit's plates together.

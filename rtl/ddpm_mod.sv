@@ -26,16 +26,42 @@ module ddpm_mod (
   logic       armed;
   logic       window;
   logic [3:0] periods_left;
+  logic       sync_en;
+  logic       sync_gate;
+  logic       sync_clk;
+  logic [8:0] sync1;
+  logic [8:0] sync2;
+  logic [8:0] sync3;
+  logic       accept;
+
+  // input synchroniser, clocked only in the last four clocks of a period and in reset
+  assign sync_en = !running || (&count[4:2] && (period_mode || &count[7:5]));
+
+  // gate changes while clk is low: no glitch
+  always_ff @(negedge clk)
+    sync_gate <= sync_en;
+
+  assign sync_clk = clk & sync_gate;
+
+  // no reset: the chain fills while POR_N is low
+  always_ff @(posedge sync_clk) begin
+    sync1 <= {mode, code};
+    sync2 <= sync1;
+    sync3 <= sync2;
+  end
+
+  // samples from 3 and 2 clocks before the wrap; a write in between waits a period
+  assign accept = sync2 == sync3;
 
   // code clamp and fast rounding
   always_comb begin
-    if (code < 8'd128)
+    if (sync2[7:0] < 8'd128)
       clamped = 8'd128;
-    else if (code > 8'd234)
+    else if (sync2[7:0] > 8'd234)
       clamped = 8'd234;
     else
-      clamped = code;
-    if (mode)
+      clamped = sync2[7:0];
+    if (sync2[8])
       word_next = {clamped[7:3] + {4'd0, clamped[2]}, 3'b000};
     else
       word_next = clamped;
@@ -68,9 +94,11 @@ module ddpm_mod (
       count   <= count_next;
       stream  <= pulse;
       if (wrap) begin
-        period_mode  <= mode;
-        period_word  <= word_next;
-        mode_changed <= running && mode != period_mode;
+        mode_changed <= running && accept && sync2[8] != period_mode;
+        if (accept) begin
+          period_mode <= sync2[8];
+          period_word <= word_next;
+        end
       end
     end
   end

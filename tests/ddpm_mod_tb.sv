@@ -3,6 +3,9 @@
 module ddpm_mod_tb;
 
   localparam real HALF = 31.25;
+  // bit skew of a write, and the span around a wrap in which old or new may hold
+  localparam real SKEW = 3.0;
+  localparam real NEAR = 320.0;
 
   logic       clk = 1'b0;
   logic       por_n = 1'b1;
@@ -42,6 +45,12 @@ module ddpm_mod_tb;
   int      ready_falls = 0;
   logic    wrap_mode;
   logic [7:0] wrap_code;
+
+  // the last skewed write: its span and the value before it
+  realtime write_start = -1.0e9;
+  realtime write_end = -1.0e9;
+  logic    write_from_mode = 1'b0;
+  logic [7:0] write_from_code = 8'd0;
 
   always @(posedge clk) begin
     last_rise = $realtime;
@@ -108,24 +117,44 @@ module ddpm_mod_tb;
   logic strobe_previous = 1'b0;
   logic period_fast;
   logic [7:0] period_input;
+  logic period_near;
+  logic period_from_fast;
+  logic [7:0] period_from_input;
   int   slot;
   logic samples [0:511];
   int   periods_checked [0:1];
   logic covered [0:1][0:255];
+  // pulses and length of each period, by the number of the strobe that starts it
+  int   result_ones [0:63];
+  int   result_length [0:63];
+
+  function automatic logic period_is(int length, int ones, logic fast_mode, logic [7:0] value);
+    return length == (fast_mode ? 32 : 256) && ones == reference(fast_mode, value);
+  endfunction
 
   task automatic finish_period();
     int length;
     int ones;
     int expected;
     length = slot + 1;
+    ones = 0;
+    for (int j = 1; j < length && j < 512; j++)
+      ones += int'(samples[j]);
+    result_ones[(strobe_count - 1) % 64] = ones;
+    result_length[(strobe_count - 1) % 64] = length;
+    // a write near the wrap: the old or the new value, never a blend
+    if (period_near && !period_is(length, ones, period_fast, period_input)) begin
+      if (!period_is(length, ones, period_from_fast, period_from_input))
+        fail($sformatf("write near a wrap: %0d pulses in %0d clocks, neither %s CODE %0d nor %s CODE %0d",
+                       ones, length, period_from_fast ? "fast" : "fine", period_from_input,
+                       period_fast ? "fast" : "fine", period_input));
+      return;
+    end
     expected = reference(period_fast, period_input);
     if (length != (period_fast ? 32 : 256)) begin
       fail($sformatf("period of %0d clocks in %s mode", length, period_fast ? "fast" : "fine"));
       return;
     end
-    ones = 0;
-    for (int j = 1; j < length; j++)
-      ones += int'(samples[j]);
     if (samples[0] !== 1'b0)
       fail("stream not empty in slot 0");
     if (ones != expected)
@@ -157,6 +186,9 @@ module ddpm_mod_tb;
         tracking = 1'b1;
         period_fast = wrap_mode;
         period_input = wrap_code;
+        period_near = (last_rise - write_end < NEAR && write_start - last_rise < NEAR);
+        period_from_fast = write_from_mode;
+        period_from_input = write_from_code;
         slot = 0;
         samples[0] = stream;
       end else if (tracking) begin
@@ -328,6 +360,71 @@ module ddpm_mod_tb;
       fail($sformatf("dec = 0 outside a window moved ready (%s)", in_mode ? "fast" : "fine"));
   endtask
 
+  task automatic wait_strobe_number(int number);
+    if (number > strobe_count)
+      wait_strobes(number - strobe_count);
+  endtask
+
+  // a MODE and CODE write in two groups SKEW apart, at an offset from a wrap's clock edge:
+  // rising bits first (order 1) or falling bits first (order -1)
+  task automatic skewed_write(logic from_mode, logic [7:0] from_code, logic to_mode, logic [7:0] to_code,
+                              real offset, int order);
+    logic [8:0] from_bits;
+    logic [8:0] to_bits;
+    logic [8:0] first_bits;
+    realtime wrap_edge;
+    int start;
+    int ones;
+    int length;
+    string what;
+    from_bits = {from_mode, from_code};
+    to_bits = {to_mode, to_code};
+    first_bits = order > 0 ? from_bits | to_bits : from_bits & to_bits;
+    what = $sformatf("%s CODE %0d to %s CODE %0d at %0.1f ns, order %0d",
+                     from_mode ? "fast" : "fine", from_code, to_mode ? "fast" : "fine", to_code, offset, order);
+    mode = from_mode;
+    code = from_code;
+    wait_strobes(2);
+    start = strobe_count;
+    wrap_edge = last_rise + (from_mode ? 32 : 256) * 2.0 * HALF;
+    /* verilator lint_off ZERODLY */
+    #(wrap_edge + offset - $realtime);
+    /* verilator lint_on ZERODLY */
+    write_from_mode = from_mode;
+    write_from_code = from_code;
+    write_start = $realtime;
+    write_end = $realtime + SKEW;
+    {mode, code} = first_bits;
+    #(SKEW);
+    {mode, code} = to_bits;
+    // the period from this wrap, then the next
+    wait_strobe_number(start + 2);
+    ones = result_ones[(start + 1) % 64];
+    length = result_length[(start + 1) % 64];
+    if (!period_is(length, ones, from_mode, from_code) && !period_is(length, ones, to_mode, to_code))
+      fail($sformatf("%s: a blend, %0d pulses in %0d clocks", what, ones, length));
+    else if (write_end < wrap_edge - 3.0 * 2.0 * HALF - 1.0 && !period_is(length, ones, to_mode, to_code))
+      fail($sformatf("%s: stable 3 clocks before the wrap but not taken at it", what));
+    else if (write_start > wrap_edge && !period_is(length, ones, from_mode, from_code))
+      fail($sformatf("%s: taken at a wrap before the write", what));
+    wait_strobe_number(start + 3);
+    ones = result_ones[(start + 2) % 64];
+    length = result_length[(start + 2) % 64];
+    if (!period_is(length, ones, to_mode, to_code))
+      fail($sformatf("%s: not taken at the next wrap, %0d pulses in %0d clocks", what, ones, length));
+    skewed_writes++;
+  endtask
+
+  task automatic skewed_writes_around_wrap(logic from_mode, logic [7:0] from_code, logic to_mode, logic [7:0] to_code);
+    real offsets [6] = '{-6.0, -3.0, -2.5, -1.5, 0.0, 1.5};
+    for (int k = -5; k <= 1; k++)
+      foreach (offsets[i])
+        for (int order = -1; order <= 1; order += 2)
+          skewed_write(from_mode, from_code, to_mode, to_code, k * 2.0 * HALF + offsets[i], order);
+  endtask
+
+  int skewed_writes = 0;
+
   initial begin
     int length;
     int ones;
@@ -418,6 +515,17 @@ module ddpm_mod_tb;
     dec_outside_window(1'b0);
     dec_outside_window(1'b1);
 
+    // skewed writes from 5 clocks before to 1 clock after a wrap's edge: at offset 0 the
+    // first group lands on a clock edge, at -3.0 the second; -2.5 is the failing case
+    skewed_writes_around_wrap(1'b1, 8'd159, 1'b1, 8'd160);
+    skewed_writes_around_wrap(1'b1, 8'd143, 1'b1, 8'd176);
+    skewed_writes_around_wrap(1'b0, 8'd143, 1'b0, 8'd176);
+    skewed_writes_around_wrap(1'b1, 8'd143, 1'b0, 8'd176);
+    skewed_writes_around_wrap(1'b0, 8'd176, 1'b1, 8'd143);
+    mode = 1'b0;
+    code = 8'd176;
+    wait_strobes(2);
+
     // reset in the middle of a period
     mode = 1'b1;
     wait_clocks(7);
@@ -434,14 +542,14 @@ module ddpm_mod_tb;
       for (int c = 0; c < 256; c++)
         if (!covered[m][c])
           fail($sformatf("%s CODE %0d never checked", m == 1 ? "fast" : "fine", c));
-    $display("periods checked: fine %0d, fast %0d", periods_checked[0], periods_checked[1]);
+    $display("periods checked: fine %0d, fast %0d; skewed writes %0d", periods_checked[0], periods_checked[1], skewed_writes);
     $display("failures = %0d", failures);
     done = 1'b1;
   end
 
   // watchdog
   initial begin
-    while (!done && $realtime < 50.0e6)
+    while (!done && $realtime < 100.0e6)
       #1000;
     if (!done)
       $fatal(1, "bench did not finish");

@@ -60,3 +60,6 @@ The kit's MOS generator takes the width of one finger, while the schematic gives
 
 ## Layout: a second vdiv hold unit
 The comparator region was drawn with one 29 µm hold unit on vdiv; the second (see Kickback on vdiv) sits in the top cell above the DAC region, its top plate reached from the vdiv riser in met4 and its bottom plate tied to the VSS shield beside that riser. Stacking a cap_mim_m3_2 on the first unit was tried in Magic and rejected: the extraction shorted the lower unit's plates together.
+
+## Modulator: a code written across a wrap loaded a blend
+MODE and CODE went straight into the period registers at the wrap's clock edge, so a write whose bits straddled that edge loaded a mix of old and new bits: CODE 159 → 160 with bit 5 early loaded 191 (k = 24) and BO_N fell falsely for one fast period; the other order loaded 128 (k = 16). With the first RTL the extended modulator testbench counted 30 failures (16 or 24 pulses in fast periods, 128 or 191 in fine ones) and the codewrite bench gave −912 mV of margin at skew = 1. Both inputs now pass a three-rank synchroniser (27 flip-flops) whose clock is gated on only in the last four clocks of a period and in reset; a value is loaded at the wrap only when the samples taken three and two clocks before it agree, else the old word stays for one more period. A value stable from three clocks before a wrap takes effect at that wrap, a later one at the next. The synchroniser adds 1.16 µW to the logic at tt (power_logic run of the synthesised cells alone, 19.70 → 20.86 µW).

@@ -9,7 +9,7 @@ export TMPDIR := /tmp
 
 .DELETE_ON_ERROR:
 
-.PHONY: build cosim tb synth layout sim mc crossings test core inl flow datasheet clean
+.PHONY: build cosim tb synth layout sim mc crossings results test core inl flow datasheet clean
 
 build: cosim tb synth layout
 
@@ -48,6 +48,10 @@ mc: build
 
 crossings: build
 	$(PYTHON) scripts/crossings.py
+
+# results table of the last sign-off run of the monitor, for the README
+results:
+	$(PYTHON) scripts/results.py
 
 test: build
 	$(PYTHON) -m unittest discover -s tests -p 'test_*.py'

@@ -50,7 +50,8 @@ monitor; project rows are its own, beyond the specification's.
      - Serious
      - Stimulus after ``ready`` plus two decisions, BO_N checked high for 4 µs first,
        the first fall after it measured, a missing fall fails.
-     - trip and step benches; planted fault bo_n_stuck_low fails row flag_delay
+     - trip and step benches; planted fault divider_tap_low (BO_N held low by a
+       divider tapped one unit low) fails row flag_delay
    * - R5
      - Fine mode after reset: the hold's fast cutoff on the 8-bit stream ends at a
        random phase and the first fine decisions are off by up to 8.8 LSB, so BO_N
@@ -138,7 +139,8 @@ monitor; project rows are its own, beyond the specification's.
        (blocks/core.spice) and one drawn cell, checked and extracted as a whole; the
        locked rows simulate that extraction.
      - DRC and LVS of the core's own configuration; planted layout fault
-       swapped_preamp_outputs fails LVS
+       swapped_preamp_outputs fails LVS; project row core_decision on the extracted
+       core alone
    * - S3
      - CODE and MODE were loaded bit by bit at the wrap. Fast mode, VMON 150 mV above
        the k = 20 threshold, CODE 159 → 160 with bit 5 rising 2 to 3 ns before the

@@ -19,10 +19,12 @@ def main():
     view.max_hier()
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
-    view.zoom_fit()
-    box = view.box()
+    box = view.cellview(0).layout().top_cell().dbbox().enlarged(2, 2)
     width = 900
-    view.save_image(PNG, width, int(width * box.height() / box.width()))
+    height = int(width * box.height() / box.width())
+    view.resize(width, height)
+    view.zoom_box(box)
+    view.save_image(PNG, width, height)
     print(f"layout_png: wrote {PNG}")
 
 

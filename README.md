@@ -13,33 +13,41 @@ huastep is a programmable brown-out monitor for the 3.3 V analog rail (VMON) of 
                      dec ←───────────────────────────────────────────────────────────────────────┘
 ```
 
+The driver, filter, preamp and latch, with a 3.4 pF MIM hold capacitor on vdiv, form the core, one drawn and extracted cell; the divider stays a schematic and the modulator is logic.
+
 ## Results
 
-Every figure below comes from one sign-off run, `signoff run signoff/huastep.toml` on this commit's netlists (2026-12-23, on the machine that CI uses), with every block as a schematic with estimated wire loads; no block is drawn yet. Its verdict is SIGNOFF OPEN: everything that failed is on the pending list. The corners are tt (1.8 V, 27 °C), ss_cold (ss, 1.62 V, −40 °C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 85 °C, resistors and capacitors low).
+Every figure below comes from one sign-off run: `.ci/run` on a clean clone of commit 6d86c6f (2026-12-24, 8 cores), which runs `signoff run` on signoff/core.toml and signoff/huastep.toml. The core (driver, filter, preamp, latch and the vdiv hold capacitor) is simulated as its Magic extraction of layout/core.tcl, with wiring capacitance; the divider, which is not drawn, is its schematic. signoff labels a row whose netlist holds the divider "schematic" and one on the core alone "configured"; in both the core is extracted. The preamp and filter_tau benches run the leaf schematics (see the pending list for tail_saturation). The core's own configuration passed (SIGNOFF PASS: DRC clean in Magic's full rules and the kit's KLayout deck, LVS match of 121 devices and 12 ports, 1118 fF of extracted wiring, its decision row, and two planted faults caught by LVS). The monitor's configuration was SIGNOFF FAIL in that run only because its planted fault bo_n_stuck_low, a schematic edit of the latch, no longer reached the simulated extracted core; that fault now belongs to the core's configuration, where LVS catches it, and the monitor's circuit fault is divider_tap_low. Otherwise everything that failed is on the pending list. The corners are tt (1.8 V, 27 °C), ss_cold (ss, 1.62 V, −40 °C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 85 °C, resistors and capacitors low).
 
 | row | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
-| trip_fast, trip point less k × 112.5 mV at codes 16, 22, 29 | ±56 mV | −0.21, −0.21, +3.78 mV | −0.21, −0.21, +3.78 mV | −0.21, −0.21, −0.22 mV | met (schematic) |
-| flag_delay, code 22, fast | ≤ 4 µs | 1.902 µs | 1.902 µs | 1.901 µs | met |
-| powerup_hold, margin of BO_N below VDD/2 | ≥ 0 mV | 450 mV | 450 mV | 450 mV | met |
-| offset, σ of 50 samples at 0.6 and 1.1 V | ≤ 5 mV | 3.09, 3.05 mV | | | met (schematic) |
-| tail_saturation at 0.6 V input | ≥ 0 mV | 82.1 mV | 38.6 mV | 117.2 mV | met |
-| power_fine, code 128 (analog 23.9, logic 19.7 µW) | ≤ 80 µW | 43.6 µW | | | met |
+| trip_fast, trip less k × 112.5 mV at codes 16, 22, 29 | ±56 mV | −0.21, −0.22, −0.22 mV | −0.22, −0.22, −0.23 mV | −0.21, −0.22, −0.23 mV | met (extracted core) |
+| trip_typical, code 22, 10 mismatch samples | ±56 mV | mean −0.62, σ 6.1, worst +11.8 mV | | | met (extracted core) |
+| flag_delay, code 22, fast | ≤ 4 µs | 2.104 µs | 2.106 µs | 2.103 µs | met (extracted core) |
+| powerup_hold, margin of BO_N below VDD/2 | ≥ 0 mV | 450.2 mV | 450.2 mV | 450.1 mV | met (extracted core) |
+| offset σ, 50 samples at 0.6 and 1.1 V | ≤ 5 mV (stretch 3) | 2.53, 2.54 mV | | | met, stretch met (extracted core) |
+| tail_saturation at 0.6 V input | ≥ 0 mV | 82.4 mV | 38.9 mV | 117.5 mV | met (leaf schematic) |
+| power_fine, code 128 (analog 23.5, logic 20.9 µW) | ≤ 80 µW | 44.4 µW | | | met (extracted core; logic as synthesised cells) |
 | inl_fine, settle_fine, model_agree | | | | | pending: the model is not built |
-| offset_stretch | ≤ 3 mV | 3.09 mV | | | missed (stretch) |
-| project: filter_tau_fast | ≤ 4 µs | 2.93 µs | 3.57 µs | 2.33 µs | met |
-| project: filter_dc_error at codes 16, 22, 29, 234 (at VMON) | ±14 mV | −0.2 to −2.9 mV | −1.7 to +1.3 mV | −5.1 to +2.3 mV | met |
-| project: driver_edge_skew | ±100 ps | 103 ps | 51 ps | 149 ps | pending: unmet |
-| project: powerup_fine_hold, code 143, three reset phases | ≥ 0 mV | 450 mV | 450 mV | 450 mV | met |
-| project: modechange_to_fast, code 176 | ≤ 4 µs | 1.03 µs | 1.03 µs | 1.03 µs | met |
-| project: modechange_to_fine, code 176 | ≤ 16.5 µs | 15.03 µs | 15.03 µs | 15.03 µs | met |
-| project: modulator_bench, failed checks | 0 | 0 | | | met |
+| logic_bench, failed checks of the modulator testbench | 0 | 0 | | | met |
+| project: core_decision, 2.5 mV at the core's input, strobe to dec, at 0.6 and 1.1 V | ≤ 10 ns | 2.68 to 6.26 ns over the three corners, worst at ss_cold, 0.6 V | | | met (core alone, extracted) |
+| project: trip_fine_typical, CODE 176, 0.25 mV/µs | ±18.06 mV | +0.96 mV | | | met (extracted core) |
+| project: kick_vdiv, vdiv excursion at strobe edges | ≤ 1 mV | 0.49 mV | 0.35 mV | 0.68 mV | met (extracted core) |
+| project: powerup_input_margin, vdac less vdiv at the strobes, at VMON | ≥ 0 mV | 98.9 mV | 100.2 mV | 97.8 mV | met (extracted core) |
+| project: codewrite_hold, CODE 159 → 160 across a wrap, both skews | ≥ 0 mV | 894.2 mV | 804.7 mV | 983.7 mV | met (extracted core) |
+| project: modechange_hold_fine, fast → fine at code 183, VMON 1 LSB below | ≥ 0 mV | 872.3 mV | 785.5 mV | 960.6 mV | met (extracted core) |
+| project: modechange_to_fast, code 176 | ≤ 4 µs | 1.035 µs | 1.037 µs | 1.034 µs | met (extracted core) |
+| project: modechange_to_fine, code 176 | ≤ 16.5 µs | 15.03 µs | 15.04 µs | 15.03 µs | met (extracted core) |
+| project: powerup_fine_hold, code 143, three reset phases | ≥ 0 mV | 450.2 mV | 450.2 mV | 450.1 mV | met (extracted core) |
+| project: filter_tau_fast | ≤ 4 µs | 3.03 µs | 3.66 µs | 2.44 µs | met (leaf schematic) |
+| project: filter_dc_error at codes 16, 22, 29, 234 (at VMON) | ±14 mV | −3.1 to +0.9 mV | −2.2 to +1.8 mV | −4.8 to +1.6 mV | met (extracted core) |
+| project: driver_edge_skew | ±100 ps | 70.1 ps | 18.8 ps | 100.5 ps | pending: unmet at ff_hot |
 
-`make mc` on the same netlists gave means of −0.18 mV at 0.6 V and −0.19 mV at 1.1 V, with the same σ.
+The trip spread with mismatch (trip_typical) sits beside the offset: the offset's σ of 2.5 mV at the comparator input is 7.6 mV at VMON, and the ten trip samples at code 22 spread with σ 6.1 mV about a mean of −0.6 mV, the worst at +11.8 mV. The offset samples have a mean of −1.2 mV at 0.6 V and −1.1 mV at 1.1 V on the extracted core (−0.18 mV on the schematic before it was drawn), and the worst sample is −7.25 mV at both. `make mc` prints the same figures from its own run. VMON falls 4 mV between two fast decisions, so each trip figure carries up to −4 mV of that step. The powerup margins sit at VDD/2 because BO_N stays at 0 V throughout; powerup_input_margin shows the comparator's own margin, about 100 mV at VMON, at every strobe from `ready` to 120 µs. The power bench measures the logic as its synthesised cells in a second simulation, over one fine period of the power-on hold (see the design notes). The planted faults: divider_tap_low (the divider tapped one unit low) fails flag_delay; swapped_preamp_outputs (a patch to the layout script) and bo_n_stuck_low (a schematic edit of the latch) fail the core's LVS.
 
-VMON falls 4 mV between two fast decisions, so each trip figure carries up to −4 mV of that step. The powerup margins sit at VDD/2 because BO_N stays at 0 V throughout, and the least value of VDD/2 − BO_N is at VDD = 0.9 V. The power bench measures the logic as its synthesised cells in a second simulation, over one fine period of the power-on hold (see the design notes). The planted fault bo_n_stuck_low (BO_N's pull-up on the wrong rail) fails flag_delay as it must.
+Crossings of the specification's ranges beyond the three corners (`make crossings`, outside CI) are recorded in doc/crossings.md, which the script writes.
 
-Wall time of each bench at tt in that run (one ngspice thread a run, eight runs at once on 8 cores): preamp 1 s, filter_tau 19 s, step 33 s, powerup 48 s, trip 65 s a code, filter_dc 97 s for its four codes, modechange 42 s a direction, powerup_fine 86 s a phase, offset 26 s a sample (100 samples), power 516 s. The whole sign-off run took 16 minutes (82 minutes of CPU); the modulator's Verilator testbench is not timed separately.
+Time of each bench in that run, per simulation at tt (one ngspice thread a run, eight at once): preamp 1 s, filter_tau 14 s, filter_dc 26 s a code, codewrite 30 s a skew, step 37 s, kick 41 s, offset 33 s a sample (100 samples), modechange 60 s a direction, powerup 62 s, trip 76 s a code (19 runs with the mismatch samples), modechange_hold 91 s, powerup_fine 118 s a phase, trip_fine 164 s. The simulations took 126 minutes of CPU in all, beside the power bench; `.ci/run` took 22.8 minutes of wall time.
 
 ## Pins
 
@@ -50,11 +58,11 @@ Wall time of each bench at tt in that run (one ngspice thread a run, eight runs 
 | VREF | supply | 1.2 V reference for the DAC driver |
 | CLK | in | 16 MHz clock |
 | POR_N | in | power-on reset, active low; holds BO_N low without a clock |
-| MODE | in | 0: fine, 8 bits, 16 µs a decision; 1: fast, 5 bits, 2 µs a decision |
-| CODE[7:0] | in | threshold, clamped to 128..234; fine threshold CODE × 14.0625 mV, fast threshold k × 112.5 mV with k = (CODE + 4) >> 3 |
+| MODE | in | 0: fine, 8 bits, 16 µs a decision; 1: fast, 5 bits, 2 µs a decision; asynchronous to CLK |
+| CODE[7:0] | in | threshold, clamped to 128..234; fine threshold CODE × 14.0625 mV, fast threshold k × 112.5 mV with k = (CODE + 4) >> 3; asynchronous to CLK |
 | BO_N | out | low while VMON is below the threshold, while POR_N is low, and until the first settled decision after reset |
 
-After POR_N rises, the filter is charged through its fast cutoff for 512 clocks. In fast mode `ready` rises at the end of the first strobe after that hold; in fine mode the fine cutoff takes over at that strobe and `ready` waits five more fine periods. A MODE change takes effect at the end of a period and opens a settling window of 16 fast or 5 fine periods, during which BO_N can assert at any decision but cannot deassert. A clock that stops after `ready` freezes BO_N at its last value; a clock-free watchdog is not built yet.
+After POR_N rises, the filter is charged through its fast cutoff for 512 clocks. In fast mode `ready` rises at the end of the first strobe after that hold; in fine mode the fine cutoff takes over at that strobe and `ready` waits five more fine periods. MODE and CODE pass a synchroniser that samples them three and two clocks before each wrap and loads a value only when both samples agree, so a value that is stable three clocks before a wrap takes effect at that wrap, a later write at the next, and a write that lands on a clock edge never loads a mix of old and new bits. A MODE change takes effect at the end of a period and opens a settling window of 16 fast or 5 fine periods, during which BO_N can assert at any decision but cannot deassert. A clock that stops after `ready` freezes BO_N at its last value; a clock-free watchdog is not built yet.
 
 ## Use
 
@@ -65,19 +73,37 @@ make sim MODE=fast CODE=22 CORNER=ss_cold   # trip voltage and flag delay of the
 make test                                   # the sign-off run of every configuration in signoff/
 ```
 
-`make build` builds the modulator's d_cosim library (`ngspice vlnggen`), its Verilator testbench and its synthesised sky130_fd_sc_hd netlist, written as SPICE on the kit's cells for the power bench. `make mc` prints the mean and σ of the fixed-seed comparator offset at 0.6 and 1.1 V. `make inl`, `make core`, `make flow` and `make datasheet` are not built yet and say so.
+| target | what it does |
+|---|---|
+| `make build` | the modulator's d_cosim library (`ngspice vlnggen`), its Verilator testbench, its synthesised sky130_fd_sc_hd netlist written as SPICE for the power bench, and the core's layout (build/layout/core.gds from layout/core.tcl in Magic) |
+| `make sim MODE=fast CODE=k CORNER=c` | trip voltage and flag delay of the whole monitor at fast code k (CODE = 8k); it says whether the core was simulated as schematic or extracted |
+| `make sim MODE=fine CODE=n CORNER=c` | fine-mode trip voltage at CODE n against a 0.25 mV/µs ramp (no flag delay: the step bench runs fast mode) |
+| `make mc` | mean, σ and worst sample of the fixed-seed comparator offset at 0.6 and 1.1 V, and of the trip at fast code 22 |
+| `make core` | builds the layout, runs the core's DRC, LVS and extraction (signoff/core.toml), then every locked row on its extraction |
+| `make crossings` | each block's shortest bench once at the crossings of bench/crossings.toml; writes doc/crossings.md |
+| `make results` | the results table of the last sign-off run of the monitor |
+| `make test` | the scripts' unit tests, then `signoff run` on each configuration |
 
-The project needs the sign-off command `signoff`, installed on the machine, beside ngspice 45 with XSPICE and d_cosim, Verilator, Yosys with read_slang, and the sky130A PDK. `make test` runs `signoff run` on each configuration; only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, `signoff/pending`, which CI prints.
+`make inl`, `make flow` and `make datasheet` are not built yet and say so.
+
+The project needs the sign-off command `signoff`, installed on the machine, beside ngspice 45 with XSPICE and d_cosim, Verilator, Yosys with read_slang, Magic, and the sky130A PDK. `make test` runs `signoff run` on each configuration; only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, `signoff/pending`, which CI prints.
+
+## Layout
+
+The core is one Magic cell drawn by layout/core.tcl on the kit's device generators: the DAC region (driver, transmission gate, the filter's 32-unit res_high_po array with a dummy at each end, six MIM units) on the west, the comparator region (the preamp pair as eight fingers in a common-centroid ABBA row with end dummies, interdigitated loads, tail and bias in one row, the nine-unit bias resistor, the StrongARM drawn mirror-symmetric with its outputs between shields, the first vdiv hold unit with VSS on both sides of the vdiv wire) on the east, and the second vdiv hold unit above the DAC region. It measures 218.5 × 164.4 µm. `python scripts/layout_png.py` with KLayout's Python module writes doc/core_layout.png.
+
+![core layout](doc/core_layout.png)
 
 ## Files
 
 | folder | content |
 |---|---|
-| blocks/ | the five leaf blocks (divider, driver, filter, preamp, latch), one hand-written SPICE subcircuit each, and huastep.spice, the analog core that instantiates them |
+| blocks/ | the five leaf blocks (divider, driver, filter, preamp, latch), one hand-written SPICE subcircuit each; core.spice, the drawn core (driver, filter, preamp, latch, vdiv hold capacitor); huastep.spice, the divider and the core |
 | rtl/ | the modulator (ddpm_mod.sv) and its d_cosim wrapper |
-| bench/ | ngspice testbenches, and the whole-monitor fixture that they include |
-| tests/ | the modulator's Verilator testbench, tests of the scripts, planted faults |
+| bench/ | ngspice testbenches, the whole-monitor fixture that they include, and the crossings' configuration |
+| layout/ | the Magic script of the core |
+| tests/ | the modulator's Verilator testbench, tests of the scripts with their inputs (cases/), planted faults |
 | flow/ | Yosys synthesis of the modulator |
 | scripts/ | the Python behind the make targets |
-| signoff/ | the sign-off configuration, its locked limits and corners, the pending list |
-| doc/ | design notes, the review tables |
+| signoff/ | the sign-off configurations of the monitor and of the drawn core, the locked limits and corners, the pending list |
+| doc/ | design notes, the design review table, the crossings record, the layout picture |

@@ -63,3 +63,6 @@ The comparator region was drawn with one 29 µm hold unit on vdiv; the second (s
 
 ## Modulator: a code written across a wrap loaded a blend
 MODE and CODE went straight into the period registers at the wrap's clock edge, so a write whose bits straddled that edge loaded a mix of old and new bits: CODE 159 → 160 with bit 5 early loaded 191 (k = 24) and BO_N fell falsely for one fast period; the other order loaded 128 (k = 16). With the first RTL the extended modulator testbench counted 30 failures (16 or 24 pulses in fast periods, 128 or 191 in fine ones) and the codewrite bench gave −912 mV of margin at skew = 1. Both inputs now pass a three-rank synchroniser (27 flip-flops) whose clock is gated on only in the last four clocks of a period and in reset; a value is loaded at the wrap only when the samples taken three and two clocks before it agree, else the old word stays for one more period. A value stable from three clocks before a wrap takes effect at that wrap, a later one at the next. The synchroniser adds 1.16 µW to the logic at tt (power_logic run of the synthesised cells alone, 19.70 → 20.86 µW).
+
+## Crossings
+The crossings of the specification's ranges (doc/crossings.md) found no block that stops working. Two project rows miss there and stand in the pending list: τ_fast reaches 4.16 µs at ff, 1.98 V, 85 °C with resistors and capacitors high, over the 4 µs row, because the high passives and the resistors' temperature coefficient add up while the fast process does nothing for an RC; the 32 µs power-on hold still covers about 7.3 τ_fast there. The driver's edge skew reaches 128 ps at ff, 1.98 V, −40 °C, the same fast-nfet edge as at ff_hot. The preamp's gain falls to 7.0 at ss, 1.62 V, 85 °C (8.8 at tt), under the plan's 8; it reaches the trip only through the latch's offset, which it divides, and no row misses there.

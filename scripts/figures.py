@@ -20,13 +20,20 @@ def bench_line(output, bench):
     raise ValueError(f"no result line for bench {bench}")
 
 
-def netlist_kind(output):
-    """'schematic' or 'extracted', from signoff sim's closing line."""
+def netlist_kind(output, cell="core"):
+    """'schematic' or 'extracted': how signoff sim simulated `cell`, from its closing line.
+
+    signoff sim names the cells that it simulated as schematics ("Schematic of divider, core;"),
+    or says "Configured netlists" when every cell is as configured; the core is configured
+    with its layout, so it is extracted unless it is named there.
+    """
     for line in output.splitlines():
         if line.startswith("Not a sign-off."):
-            if "Schematic of" in line:
-                return "schematic"
-            if "xtracted" in line:
+            named = re.search(r"Schematic of ([^;]+);", line)
+            if named:
+                cells = [name.strip() for name in named.group(1).split(",")]
+                return "schematic" if cell in cells else "extracted"
+            if "Configured netlists" in line:
                 return "extracted"
     raise ValueError("signoff sim did not say which netlist it simulated")
 

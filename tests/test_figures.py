@@ -8,7 +8,7 @@ from figures import bench_line, log_figure, mean_sigma, netlist_kind  # noqa: E4
 
 SIM = """trip tt code=22.0: tready=3.4157e-05, bohigh=1.7999, vtrip=2.4708, err_mv=-4.212
 row trip_fast, met on the schematic: -4.212 mV (at least -56, at most 56) at tt code=22.0
-Not a sign-off. Schematic of divider, driver, filter, preamp, latch; runs in build/x/spec
+Not a sign-off. Schematic of divider, core; runs in build/x/spec
 """
 
 
@@ -26,6 +26,9 @@ class Figures(unittest.TestCase):
 
     def test_netlist_kind(self):
         self.assertEqual(netlist_kind(SIM), "schematic")
+        self.assertEqual(netlist_kind("Not a sign-off. Schematic of divider; runs in build/x/spec"), "extracted")
+        self.assertEqual(netlist_kind("Not a sign-off. Configured netlists; runs in build/x/spec"), "extracted")
+        self.assertEqual(netlist_kind("Not a sign-off. Schematic of core; runs in x", cell="divider"), "extracted")
         with self.assertRaises(ValueError):
             netlist_kind("trip tt: vtrip=1")
 

@@ -17,7 +17,7 @@ The driver, filter, preamp and latch, with a 3.4 pF MIM hold capacitor on vdiv, 
 
 ## Results
 
-Every figure below comes from one sign-off run: `.ci/run` on a clean clone of commit 6d86c6f (2026-12-24, 8 cores), which runs `signoff run` on signoff/core.toml and signoff/huastep.toml. The core (driver, filter, preamp, latch and the vdiv hold capacitor) is simulated as its Magic extraction of layout/core.tcl, with wiring capacitance; the divider, which is not drawn, is its schematic. signoff labels a row whose netlist holds the divider "schematic" and one on the core alone "configured"; in both the core is extracted. The preamp and filter_tau benches run the leaf schematics (see the pending list for tail_saturation). The core's own configuration passed (SIGNOFF PASS: DRC clean in Magic's full rules and the kit's KLayout deck, LVS match of 121 devices and 12 ports, 1118 fF of extracted wiring, its decision row, and two planted faults caught by LVS). The monitor's configuration was SIGNOFF FAIL in that run only because its planted fault bo_n_stuck_low, a schematic edit of the latch, no longer reached the simulated extracted core; that fault now belongs to the core's configuration, where LVS catches it, and the monitor's circuit fault is divider_tap_low. Otherwise everything that failed is on the pending list. The corners are tt (1.8 V, 27 °C), ss_cold (ss, 1.62 V, −40 °C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 85 °C, resistors and capacitors low).
+Every figure below comes from one sign-off run: `.ci/run` on a clean clone of commit 53ef38e beside the locked specification (2026-12-24, 8 cores), which runs `signoff run` on signoff/core.toml and signoff/huastep.toml. The core (driver, filter, preamp, latch and the vdiv hold capacitor) is simulated as its Magic extraction of layout/core.tcl, with wiring capacitance; the divider, which is not drawn, is its schematic. signoff labels a row whose netlist holds the divider "schematic" and one on the core alone "configured"; in both the core is extracted. The preamp and filter_tau benches run the leaf schematics (see the pending list for tail_saturation). The core's configuration gave SIGNOFF PASS: DRC clean in Magic's full rules and the kit's KLayout deck, LVS match of 121 devices and 12 ports, 1118 fF of extracted wiring, its decision row, and two planted faults caught by LVS. The monitor's configuration gave SIGNOFF OPEN: everything that failed is on the pending list, and its planted fault was caught. The corners are tt (1.8 V, 27 °C), ss_cold (ss, 1.62 V, −40 °C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 85 °C, resistors and capacitors low).
 
 | row | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
@@ -43,11 +43,11 @@ Every figure below comes from one sign-off run: `.ci/run` on a clean clone of co
 | project: filter_dc_error at codes 16, 22, 29, 234 (at VMON) | ±14 mV | −3.1 to +0.9 mV | −2.2 to +1.8 mV | −4.8 to +1.6 mV | met (extracted core) |
 | project: driver_edge_skew | ±100 ps | 70.1 ps | 18.8 ps | 100.5 ps | pending: unmet at ff_hot |
 
-The trip spread with mismatch (trip_typical) sits beside the offset: the offset's σ of 2.5 mV at the comparator input is 7.6 mV at VMON, and the ten trip samples at code 22 spread with σ 6.1 mV about a mean of −0.6 mV, the worst at +11.8 mV. The offset samples have a mean of −1.2 mV at 0.6 V and −1.1 mV at 1.1 V on the extracted core (−0.18 mV on the schematic before it was drawn), and the worst sample is −7.25 mV at both. `make mc` prints the same figures from its own run. VMON falls 4 mV between two fast decisions, so each trip figure carries up to −4 mV of that step. The powerup margins sit at VDD/2 because BO_N stays at 0 V throughout; powerup_input_margin shows the comparator's own margin, about 100 mV at VMON, at every strobe from `ready` to 120 µs. The power bench measures the logic as its synthesised cells in a second simulation, over one fine period of the power-on hold (see the design notes). The planted faults: divider_tap_low (the divider tapped one unit low) fails flag_delay; swapped_preamp_outputs (a patch to the layout script) and bo_n_stuck_low (a schematic edit of the latch) fail the core's LVS.
+The trip spread with mismatch (trip_typical) sits beside the offset: the offset's σ of 2.5 mV at the comparator input is 7.6 mV at VMON, and the ten trip samples at code 22 spread with σ 6.1 mV about a mean of −0.6 mV, the worst at +11.8 mV. The offset samples have a mean of −1.2 mV at 0.6 V and −1.1 mV at 1.1 V on the extracted core (−0.18 mV on the schematic before it was drawn), and the worst sample is −7.25 mV at both. `make mc`, run on the same commit's netlists, printed the same means, σ and worst samples. VMON falls 4 mV between two fast decisions, so each trip figure carries up to −4 mV of that step. The powerup margins sit at VDD/2 because BO_N stays at 0 V throughout; powerup_input_margin shows the comparator's own margin, about 100 mV at VMON, at every strobe from `ready` to 120 µs. The power bench measures the logic as its synthesised cells in a second simulation, over one fine period of the power-on hold (see the design notes). The planted faults: divider_tap_low (the divider tapped one unit low) fails flag_delay; swapped_preamp_outputs (a patch to the layout script) and bo_n_stuck_low (a schematic edit of the latch) fail the core's LVS.
 
 Crossings of the specification's ranges beyond the three corners (`make crossings`, outside CI) are recorded in doc/crossings.md, which the script writes.
 
-Time of each bench in that run, per simulation at tt (one ngspice thread a run, eight at once): preamp 1 s, filter_tau 14 s, filter_dc 26 s a code, codewrite 30 s a skew, step 37 s, kick 41 s, offset 33 s a sample (100 samples), modechange 60 s a direction, powerup 62 s, trip 76 s a code (19 runs with the mismatch samples), modechange_hold 91 s, powerup_fine 118 s a phase, trip_fine 164 s. The simulations took 126 minutes of CPU in all, beside the power bench; `.ci/run` took 22.8 minutes of wall time.
+Time of each bench in that run, per simulation at tt (one ngspice thread a run, eight at once, so these are close to CPU time): preamp 1 s, filter_tau 20 s, codewrite 30 s a skew, filter_dc 37 s a code, step 37 s, offset 39 s a sample (100 samples), kick 46 s, modechange 54 s a direction, powerup 61 s, trip 83 s a code and 89 s a mismatch sample (19 runs), modechange_hold 86 s, powerup_fine 127 s a phase, trip_fine 209 s; the power bench's two simulations took 13 minutes. The simulations of the spec check took 142 minutes of CPU in all, beside the power bench; `.ci/run` took 24.9 minutes of wall time.
 
 ## Pins
 

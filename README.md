@@ -47,7 +47,7 @@ The trip spread with mismatch (trip_typical) sits beside the offset: the offset'
 
 Crossings of the specification's ranges beyond the three corners (`make crossings`, outside CI) are recorded in doc/crossings.md, which the script writes.
 
-Time of each bench in that run, per simulation at tt (one ngspice thread a run, eight at once, so these are close to CPU time): preamp 1 s, filter_tau 20 s, codewrite 30 s a skew, filter_dc 37 s a code, step 37 s, offset 39 s a sample (100 samples), kick 46 s, modechange 54 s a direction, powerup 61 s, trip 83 s a code and 89 s a mismatch sample (19 runs), modechange_hold 86 s, powerup_fine 127 s a phase, trip_fine 209 s; the power bench's two simulations took 13 minutes. The simulations of the spec check took 142 minutes of CPU in all, beside the power bench; `.ci/run` took 24.9 minutes of wall time.
+Time of each bench in that run, per simulation at tt (one ngspice thread a run, eight at once, so these are close to CPU time): preamp 1 s, filter_tau 20 s, codewrite 30 s a skew, filter_dc 37 s a code, step 37 s, offset 39 s a sample (100 samples), kick 46 s, modechange 54 s a direction, powerup 61 s, trip 83 s a code and 89 s a mismatch sample (19 runs), modechange_hold 86 s, powerup_fine 127 s a phase, trip_fine 209 s; the power bench's two simulations took 13 minutes. The simulations of the spec check took 142 minutes of CPU in all, beside the power bench; `.ci/run` took 24.9 minutes of wall time. A second run of `.ci/run` on a clean clone of f21310e (this README's figures and make sim's wording changed) gave the same figures in every row and the same verdicts, in 26.1 minutes.
 
 ## Pins
 

@@ -66,3 +66,9 @@ MODE and CODE went straight into the period registers at the wrap's clock edge, 
 
 ## Crossings
 The crossings of the specification's ranges (doc/crossings.md) found no block that stops working. Two project rows miss there and stand in the pending list: τ_fast reaches 4.16 µs at ff, 1.98 V, 85 °C with resistors and capacitors high, over the 4 µs row, because the high passives and the resistors' temperature coefficient add up while the fast process does nothing for an RC; the 32 µs power-on hold still covers about 7.3 τ_fast there. The driver's edge skew reaches 128 ps at ff, 1.98 V, −40 °C, the same fast-nfet edge as at ff_hot. The preamp's gain falls to 7.0 at ss, 1.62 V, 85 °C (8.8 at tt), under the plan's 8; it reaches the trip only through the latch's offset, which it divides, and no row misses there.
+
+## A planted schematic fault that no longer reached the simulation
+Once the core's rows ran on its extraction, the planted fault bo_n_stuck_low (the BO_N pull-up on VSS in the latch's schematic) left every simulated netlist unchanged, and the sign-off's faults check failed on it. A schematic edit of a drawn block is now caught where it shows, by the core's LVS, and the monitor's own circuit fault is planted in the divider, which stays a schematic (divider_tap_low, caught by flag_delay).
+
+## Power-up bench hung on a failed measure
+The first loop over the strobes after `ready` in the powerup bench stepped from one measured strobe to the next; past the last strobe the measure failed, kept its old value, and the loop never ended. The loop now counts strobes at the fast period from the first one and reads the inputs with `find`, which cannot fail inside the run.

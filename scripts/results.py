@@ -3,9 +3,10 @@
 import argparse
 import csv
 import json
-import statistics
 import sys
 from collections import defaultdict
+
+from figures import mean_sigma
 
 CORNERS = ["tt", "ss_cold", "ff_hot"]
 
@@ -37,8 +38,9 @@ def table(run):
             plain = [value for where, value in values if " sample " not in where]
             text = ", ".join(f"{value:.4g}" for value in plain)
             if len(sampled) > 1:
-                text += (" " if text else "") + (f"({len(sampled)} samples: mean {statistics.mean(sampled):.3g},"
-                                                 f" σ {statistics.stdev(sampled):.3g}, worst {max(sampled, key=abs):.4g})")
+                mean, sigma = mean_sigma(sampled)
+                text += (" " if text else "") + (f"({len(sampled)} samples: mean {mean:.3g},"
+                                                 f" σ {sigma:.3g}, worst {max(sampled, key=abs):.4g})")
             cells.append(text)
         status = items.get(name, {}).get("status", "not judged")
         out.append(f"| {name} ({units[name]}) | " + " | ".join(cells) + f" | {', '.join(sorted(kinds[name]))} | {status} |")

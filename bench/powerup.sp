@@ -21,7 +21,7 @@ rmon vmon_ideal vmon 10
 vrefsrc vref_ideal 0 pwl(0 0 {tvref} {vref})
 .include $ROOT/bench/monitor.inc
 
-.save v(bo_n) v(vdd) v(ready) v(strobe) v(xdut.vdac) v(xdut.vdiv)
+.save v(bo_n) v(vdd) v(ready) v(strobe) v(xdut.vdac) v(xdut.vdiv) v(por_n)
 .control
 set num_threads=1
 tran 10n 120u uic
@@ -47,5 +47,26 @@ if strobes > 30
 else
   echo "powerup: too few strobes after ready"
 end
+* waveforms for the datasheet, 481 points in the run folder
+let wave_vdd = v(vdd)
+let wave_por_n = v(por_n)
+let wave_ready = v(ready)
+let wave_bo_n = v(bo_n)
+let wave_vdac = v(xdut.vdac)
+let wave_vdiv = v(xdut.vdiv)
+set wavesource = $curplot
+setplot new
+let time = 0.25u*vector(481)
+setscale time
+let vdd = interpolate({$wavesource}.wave_vdd)
+let por_n = interpolate({$wavesource}.wave_por_n)
+let ready = interpolate({$wavesource}.wave_ready)
+let bo_n = interpolate({$wavesource}.wave_bo_n)
+let vdac = interpolate({$wavesource}.wave_vdac)
+let vdiv = interpolate({$wavesource}.wave_vdiv)
+set wr_singlescale
+set wr_vecnames
+wrdata powerup_wave.txt vdd por_n ready bo_n vdac vdiv
+setplot $wavesource
 .endc
 .end

@@ -25,7 +25,7 @@ vmonsrc vmon_ideal 0 pwl(0 {threshold+0.1} {tafter} {threshold+0.1} {tafter+10n}
 rmon vmon_ideal vmon 10
 .include $ROOT/bench/monitor.inc
 
-.save v(bo_n) v(ready) v(strobe)
+.save v(bo_n) v(ready) v(strobe) v(vmon) v(xdut.vdac) v(xdut.vdiv)
 .control
 set num_threads=1
 tran 10n $&tstop
@@ -73,5 +73,24 @@ if ok = 1
   end
   echo "delay_us = $&delay"
 end
+* waveforms for the datasheet, 641 points from 44 us, half a clock apart
+let wave_vmon = v(vmon)
+let wave_strobe = v(strobe)
+let wave_bo_n = v(bo_n)
+let wave_vdac = v(xdut.vdac)
+let wave_vdiv = v(xdut.vdiv)
+set wavesource = $curplot
+setplot new
+let time = 44u + 31.25n*vector(641)
+setscale time
+let vmon = interpolate({$wavesource}.wave_vmon)
+let strobe = interpolate({$wavesource}.wave_strobe)
+let bo_n = interpolate({$wavesource}.wave_bo_n)
+let vdac = interpolate({$wavesource}.wave_vdac)
+let vdiv = interpolate({$wavesource}.wave_vdiv)
+set wr_singlescale
+set wr_vecnames
+wrdata step_wave.txt vmon strobe bo_n vdac vdiv
+setplot $wavesource
 .endc
 .end

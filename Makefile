@@ -9,7 +9,7 @@ export TMPDIR := /tmp
 
 .DELETE_ON_ERROR:
 
-.PHONY: build cosim tb synth layout sim mc crossings results test core inl flow datasheet clean
+.PHONY: build cosim tb synth layout sim mc crossings results test core inl flow datasheet datasheet-waves clean
 
 build: cosim tb synth layout
 
@@ -62,8 +62,20 @@ core: build
 	signoff run signoff/core.toml
 	signoff run signoff/huastep.toml
 
-inl flow datasheet:
+inl flow:
 	@echo "make $@: not built yet (listed in signoff/pending)"; exit 1
+
+# doc/datasheet.md and its plots from the last sign-off run; DATASHEET_ARGS may name another run
+datasheet:
+	$(PYTHON) scripts/datasheet.py $(DATASHEET_ARGS)
+
+# power-up and step waveforms at tt alone, each folder stamped with the commit that it ran on
+datasheet-waves: build
+	for bench in powerup step; do \
+	  stamp=build/signoff/huastep.sim.$$bench.head; \
+	  { git rev-parse HEAD && git status --porcelain; } > $$stamp.new && \
+	  signoff sim signoff/huastep.toml $$bench --corner tt && mv $$stamp.new $$stamp || exit 1; \
+	done
 
 clean:
 	rm -rf build

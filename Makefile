@@ -65,8 +65,13 @@ core: build
 inl flow:
 	@echo "make $@: not built yet (listed in signoff/pending)"; exit 1
 
-# doc/datasheet.md and its plots from the last sign-off run; DATASHEET_ARGS may name another run
+# doc/datasheet.md and its plots from the last sign-off run, with a .noise run of the preamp at tt;
+# DATASHEET_ARGS may name another run
 datasheet:
+	mkdir -p build/datasheet
+	{ git rev-parse HEAD && git status --porcelain; } > build/datasheet/noise.head.new
+	signoff sim bench/datasheet.toml preamp_noise --corner tt --at vcm=0.6,1.1 --out build/datasheet/noise > build/datasheet/noise.log 2>&1 || { cat build/datasheet/noise.log; exit 1; }
+	mv build/datasheet/noise.head.new build/datasheet/noise.head
 	$(PYTHON) scripts/datasheet.py $(DATASHEET_ARGS)
 
 # power-up and step waveforms at tt alone, each folder stamped with the commit that it ran on

@@ -406,6 +406,9 @@ def plots(figures, out):
     colours = {"tt": "tab:green", "ss_cold": "tab:blue", "ff_hot": "tab:red"}
     written = []
 
+    def title(fig, text, run):
+        fig.suptitle(f"{text}\n{run}", fontsize=8)
+
     def save(fig, name):
         path = Path(out) / name
         fig.tight_layout()
@@ -414,16 +417,20 @@ def plots(figures, out):
         written.append(path)
 
     trip = figures["trip"]
-    fig, axis = plt.subplots(figsize=(5, 3))
+    fig, (left, right) = plt.subplots(1, 2, figsize=(6, 3), gridspec_kw={"width_ratios": [3, 2]})
     for corner in CORNERS:
-        axis.plot(FAST_CODES, [trip[code][corner] for code in FAST_CODES], "o-", color=colours[corner], label=corner)
-    axis.plot([22] * len(figures["trip_samples"]), figures["trip_samples"], "x", color="grey",
-              label="tt, mismatch samples")
-    axis.set_xticks(FAST_CODES)
-    axis.set_xlabel("fast code k")
-    axis.set_ylabel("trip point less k × 112.5 mV (mV)")
-    axis.set_title(f"Fast trip error, extracted core; sign-off run of {figures['run']}")
-    axis.legend()
+        left.plot(FAST_CODES, [trip[code][corner] for code in FAST_CODES], "o-", color=colours[corner], label=corner)
+    left.set_xticks(FAST_CODES)
+    left.set_xlabel("fast code k")
+    left.set_ylabel("trip point less k × 112.5 mV (mV)")
+    left.set_title("Corners, nominal devices")
+    left.legend()
+    ordered = sorted(figures["trip_samples"])
+    right.plot(range(1, len(ordered) + 1), ordered, "x", color="tab:green")
+    right.set_xlabel("sample, in order of error")
+    right.set_ylabel("mV")
+    right.set_title(f"Code 22, tt, {len(ordered)} mismatch samples")
+    title(fig, "Fast trip point error, extracted core", f"sign-off run of {figures['run']}")
     save(fig, "trip_error.png")
 
     corner = figures["inl_corner"]
@@ -432,51 +439,55 @@ def plots(figures, out):
     axis.plot([code for code, _, _ in curve], [inl for _, _, inl in curve], ".-", color=colours[corner])
     axis.set_xlabel("CODE")
     axis.set_ylabel("INL (LSB, 14.0625 mV)")
-    axis.set_title(f"Fine INL, model at {corner} (worst corner); {figures['model_run']}")
+    title(fig, f"Fine INL, model at {corner} (worst corner)", figures["model_run"])
     save(fig, "inl_fine.png")
 
     fig, axis = plt.subplots(figsize=(5, 3))
     offsets = figures["offset_samples"]
     every = [value for vcm in offsets for value in offsets[vcm]]
-    edges = [math.floor(min(every)) + 0.5 * step for step in range(int(2 * (math.ceil(max(every)) - math.floor(min(every)))) + 1)]
+    edges = list(range(math.floor(min(every)), math.ceil(max(every)) + 1))
     for vcm, style in zip(sorted(offsets), ("tab:blue", "tab:orange")):
         axis.hist(offsets[vcm], bins=edges, histtype="step", color=style, linewidth=1.5,
                   label=f"{vcm} V: σ {fmt(figures['offset_sigma'][vcm])} mV")
     axis.set_xlabel("input-referred offset (mV)")
     axis.set_ylabel("samples")
-    axis.set_title(f"Comparator offset, extracted core, tt; sign-off run of {figures['run']}")
+    title(fig, "Comparator input offset, extracted core, tt", f"sign-off run of {figures['run']}")
     axis.legend()
     save(fig, "offset_histogram.png")
 
     waves = figures["powerup_waves"]
     time = [value * 1e6 for value in waves["time"]]
-    fig, (top, bottom) = plt.subplots(2, 1, figsize=(5, 4), sharex=True)
+    fig, (top, bottom) = plt.subplots(2, 1, figsize=(6, 4.4), sharex=True)
     for name, colour in (("vdd", "black"), ("por_n", "tab:purple"), ("ready", "tab:orange"), ("bo_n", "tab:red")):
         top.plot(time, waves[name], color=colour, label=name.upper() if name in ("vdd", "por_n", "bo_n") else name)
     top.set_ylabel("V")
-    top.legend(loc="upper left", ncol=4)
+    top.legend(loc="center right", ncol=2)
     bottom.plot(time, [1e3 * value for value in waves["vdac"]], label="vdac")
     bottom.plot(time, [1e3 * value for value in waves["vdiv"]], label="vdiv = VMON / 3")
     bottom.set_ylabel("mV")
     bottom.set_xlabel("time (µs)")
-    bottom.legend(loc="lower right")
-    top.set_title(f"Power-up at tt, fast code 22, VMON 100 mV below; {figures['wave_run']['powerup']}")
+    bottom.legend(loc="center right")
+    title(fig, "Power-up at tt, fast code 22, VMON 100 mV below the threshold", figures["wave_run"]["powerup"])
     save(fig, "powerup.png")
 
     waves = figures["step_waves"]
     time = [value * 1e6 for value in waves["time"]]
-    fig, (top, bottom) = plt.subplots(2, 1, figsize=(5, 4), sharex=True)
+    fig, (top, bottom) = plt.subplots(2, 1, figsize=(6, 4.4), sharex=True)
     top.plot(time, waves["strobe"], color="grey", linewidth=0.8, label="strobe")
     top.plot(time, waves["bo_n"], color="tab:red", label="BO_N")
     top.set_ylabel("V")
-    top.legend(loc="lower left", ncol=2)
+    top.legend(loc="center left", bbox_to_anchor=(0, 0.6), ncol=2)
     bottom.plot(time, [1e3 * value / 3 for value in waves["vmon"]], color="black", linewidth=0.8, label="VMON / 3")
-    bottom.plot(time, [1e3 * value for value in waves["vdac"]], label="vdac")
-    bottom.plot(time, [1e3 * value for value in waves["vdiv"]], label="vdiv")
+    bottom.plot(time, [1e3 * value for value in waves["vdac"]], color="tab:blue", linewidth=0.5, alpha=0.5, label="vdac")
+    bottom.plot(time, [1e3 * value for value in waves["vdiv"]], color="tab:orange", label="vdiv")
+    strobes = [index for index in range(1, len(time)) if waves["strobe"][index] > 0.9 > waves["strobe"][index - 1]]
+    # the last point before each strobe rises, at most half a clock early
+    bottom.plot([time[index - 1] for index in strobes], [1e3 * waves["vdac"][index - 1] for index in strobes], "o",
+                color="tab:blue", markersize=3, label="vdac at the strobes")
     bottom.set_ylabel("mV")
     bottom.set_xlabel("time (µs)")
-    bottom.legend(loc="upper right", ncol=3)
-    top.set_title(f"VMON steps, tt, fast code 22; {figures['wave_run']['step']}")
+    bottom.legend(loc="lower left", bbox_to_anchor=(0, 1), ncol=4, frameon=False, fontsize=7)
+    title(fig, "VMON steps across the code-22 fast threshold at tt", figures["wave_run"]["step"])
     save(fig, "step.png")
 
     for path in written:
@@ -487,7 +498,7 @@ def plots(figures, out):
 
 # gathering
 
-def gather(run, substitutes, waves):
+def gather(run, substitutes, waves, noise):
     """Every figure of the datasheet from a sign-off run folder, with where it came from."""
     run = Path(run)
     report_path = run / "report.json"
@@ -562,8 +573,8 @@ def gather(run, substitutes, waves):
         "modechange_hold": ("modechange_hold", "tt"), "powerup_fine": ("powerup_fine", "tt_phase_0"),
         "power": ("power", "tt"),
     }
-    figures["netlist"] = {name: netlist_of(bench_root(bench) / folder) if bench in substitutes
-                          else netlist_of(run_folder(run, bench, folder)) for name, (bench, folder) in where.items()}
+    figures["netlist"] = {name: "test input" if bench in substitutes else netlist_of(run_folder(run, bench, folder))
+                          for name, (bench, folder) in where.items()}
 
     # power split and the model
     figures["power"] = read_power(bench_root("power"))
@@ -587,6 +598,27 @@ def gather(run, substitutes, waves):
         if not wave_file.is_file():
             raise ValueError(f"missing {wave_file}: the run predates the benches' waveform output (give --waves {bench}=FOLDER)")
         figures[f"{bench}_waves"] = read_waves(wave_file, columns)
+        if bench == "step":
+            log, deck = read_text(wave_file.parent / "run.log"), read_text(wave_file.parent / "run.sp")
+            try:
+                figures["step_delays"] = [meas_figure(log, f"fall{side}") - deck_parameter(deck, f"t{side}")
+                                          for side in ("after", "before")]
+            except ValueError as error:
+                raise ValueError(f"{wave_file.parent}: {error}") from None
+
+    # preamp noise: a .noise run of the leaf at tt that make datasheet makes, with its .head stamp
+    noise = Path(noise)
+    figures["noise_run"] = f"make datasheet's .noise run, {run_name(provenance(noise))}"
+    figures["noise"] = {}
+    for vcm in (0.6, 1.1):
+        folder = noise / "spec" / "preamp_noise" / f"tt_vcm_{vcm}"
+        log = read_text(folder / "run.log")
+        try:
+            figures["noise"][vcm] = {name: log_figure(log, name) for name in
+                                     ("gain", "input_density_nv", "input_density_10k_nv", "input_uv")}
+        except ValueError as error:
+            raise ValueError(f"{folder}/run.log: {error}") from None
+    figures["netlist"]["noise"] = netlist_of(noise / "spec" / "preamp_noise" / "tt_vcm_0.6")
 
     if not LAYOUT_PNG.is_file():
         raise ValueError(f"missing {LAYOUT_PNG} (python3 scripts/layout_png.py)")
@@ -738,7 +770,8 @@ def document(figures, plot_names):
             ["Trip point error with mismatch, fast code 22",
              f"{len(f['trip_samples'])} fixed-seed samples at tt: least, mean, greatest",
              fmt(min(f["trip_samples"])), fmt(trip_mean), fmt(max(f["trip_samples"])), "mV", netlist["trip"]],
-            ["Trip point spread with mismatch, fast code 22", "standard deviation of the same samples", "",
+            ["Trip point spread with mismatch, fast code 22", "standard deviation of the same samples; worst "
+             f"sample {fmt(worst(f['trip_samples']))} mV", "",
              fmt(trip_sigma), "", "mV", netlist["trip"]],
             ["Trip point error, fine mode", "CODE 176, VMON falling at 0.25 mV/µs, tt", "",
              fmt(f["trip_fine"]["tt"]), "", "mV", netlist["trip_fine"]],
@@ -758,6 +791,10 @@ def document(figures, plot_names):
             row3("Fast cutoff time constant", "driver and filter", f["tau_fast"], "µs", netlist["tau_fast"]),
             row3("vdiv excursion at the strobe edges", "fast mode, code 22, VMON on the threshold",
                  f["kick"], "mV", netlist["kick"]),
+            *[["Preamplifier input noise, estimate", f"common mode {vcm} V, tt, rms from 10 kHz to 10 GHz; "
+               f"density {fmt(f['noise'][vcm]['input_density_nv'])} nV/√Hz at 1 MHz, "
+               f"{fmt(f['noise'][vcm]['input_density_10k_nv'])} nV/√Hz at 10 kHz",
+               "", fmt(1e-3 * f["noise"][vcm]["input_uv"]), "", "mV", f"{netlist['noise']}, .noise"] for vcm in (0.6, 1.1)],
             ["Supply power from VDD", "fine mode, code 128, VMON 3.3 V, tt", "", fmt(power["vdd_uw"]), "", "µW", power_source],
             ["Supply power from VMON", "as above", "", fmt(power["vmon_uw"]), "", "µW", power_source],
             ["Supply power from VREF", "as above", "", fmt(power["vref_uw"]), "", "µW", power_source],
@@ -772,8 +809,9 @@ def document(figures, plot_names):
         "## Power-up",
         "",
         "BO_N is the output of an AND gate on VDD of the latch's decision, `ready` and POR_N, built to work from "
-        "VDD = 0.9 V. With VDD ramping from 0 to 1.62 V in 20 µs, POR_N released at VDD = 1.5 V and VMON held "
-        "100 mV below the code-22 fast threshold, BO_N stays low from VDD = 0.9 V to 120 µs.",
+        "VDD = 0.9 V. With VDD ramping from 0 V at 81 mV/µs (1.62 V in 20 µs) to its value at the corner, POR_N "
+        "released at VDD = 1.5 V and VMON held 100 mV below the code-22 fast threshold, BO_N stays low from "
+        "VDD = 0.9 V to 120 µs.",
         "",
         table(["Parameter", "Conditions", "Min", "Typ", "Max", "Unit", "Netlist"], [
             row3("BO_N margin below VDD / 2", "fast, code 22, from VDD = 0.9 V to 120 µs", f["powerup_hold"], "mV",
@@ -805,8 +843,11 @@ def document(figures, plot_names):
         "![step response](step.png)",
         "",
         f"VMON steps from 100 mV above to 100 mV below the code-22 fast threshold, once just after a strobe and "
-        f"once just before one, at tt ({f['wave_run']['step']}). BO_N falls at the second strobe after the first "
-        "step and at the first strobe after the second.",
+        f"once just before one, at tt ({f['wave_run']['step']}). BO_N falls {fmt(1e6 * f['step_delays'][0])} µs "
+        f"after the first step and {fmt(1e6 * f['step_delays'][1])} µs after the second. vdiv follows VMON / 3 "
+        "with the time constant of the divider's 267 kΩ and the 3.4 pF hold capacitor (0.9 µs), so a step that "
+        "comes just before a strobe is decided at the next one. vdac carries the DDPM ripple, and the strobe "
+        "samples it where the ripple crosses its mean.",
         "",
         "![offset histogram](offset_histogram.png)",
         "",
@@ -842,7 +883,11 @@ def document(figures, plot_names):
         "- The kit's res_high_po model has no voltage coefficient, so the nonlinearity of the divider's and "
         "the filter's resistors is not simulated, and the INL above does not include it.",
         "- ngspice has no periodic noise analysis and its devices are silent in transient, so no figure above "
-        "includes noise. Any noise figure is an estimate from a .noise analysis.",
+        "includes noise. The preamplifier's input noise is an estimate from a small-signal .noise analysis of "
+        f"its schematic at its operating point with the latch in precharge as its load ({f['noise_run']}): the "
+        "output noise integrated from 10 kHz to 10 GHz, divided by the low-frequency gain "
+        f"({fmt(f['noise'][0.6]['gain'])} at 0.6 V). It leaves out the latch's own noise and the sampled noise "
+        "of the hold capacitor on vdiv and of the filter capacitor.",
         "- The logic's power counts the synthesised cells without a clock tree or wiring.",
     ]
     missing = [name for name in ("trip_error.png", "step.png", "offset_histogram.png", "inl_fine.png", "powerup.png")
@@ -869,10 +914,11 @@ def main():
                         help="take a bench's run folders from FOLDER instead (test inputs; the datasheet says so)")
     parser.add_argument("--waves", action="append", metavar="BENCH=FOLDER",
                         help="waveforms of powerup or step from a signoff sim folder with a FOLDER.head stamp")
+    parser.add_argument("--noise", default="build/datasheet/noise", help="signoff sim folder of bench preamp_noise")
     parser.add_argument("--out", default=str(DOC))
     args = parser.parse_args()
     try:
-        figures = gather(args.run, pairs(args.bench, "bench"), pairs(args.waves, "waves"))
+        figures = gather(args.run, pairs(args.bench, "bench"), pairs(args.waves, "waves"), args.noise)
         written = plots(figures, args.out)
         text = document(figures, [path.name for path in written])
     except (OSError, ValueError) as error:

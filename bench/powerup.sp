@@ -48,6 +48,7 @@ else
   echo "powerup: too few strobes after ready"
 end
 * waveforms for the datasheet, 481 points in the run folder
+* interpolate() cannot read a plot-qualified v() of a subcircuit node, so copy first
 let wave_vdd = v(vdd)
 let wave_por_n = v(por_n)
 let wave_ready = v(ready)

@@ -74,6 +74,7 @@ if ok = 1
   echo "delay_us = $&delay"
 end
 * waveforms for the datasheet, 641 points from 44 us, half a clock apart
+* interpolate() cannot read a plot-qualified v() of a subcircuit node, so copy first
 let wave_vmon = v(vmon)
 let wave_strobe = v(strobe)
 let wave_bo_n = v(bo_n)

@@ -72,3 +72,6 @@ Once the core's rows ran on its extraction, the planted fault bo_n_stuck_low (th
 
 ## Power-up bench hung on a failed measure
 The first loop over the strobes after `ready` in the powerup bench stepped from one measured strobe to the next; past the last strobe the measure failed, kept its old value, and the loop never ended. The loop now counts strobes at the fast period from the first one and reads the inputs with `find`, which cannot fail inside the run.
+
+## Datasheet waveforms
+The powerup and step benches write their waveforms for the datasheet on a fixed grid with ngspice's `interpolate()`, after every measure. A plot-qualified vector of a node inside a subcircuit (`tran1.v(xdut.vdac)`) does not parse there, so each signal is first copied into a plain vector of the transient plot. The step bench's grid is half a clock, and the first plot of vdac at the strobes took the first point with the strobe high, up to 31 ns after its edge, where vdac had already fallen about 8 mV in the empty slot 0; the plot now takes the last point before the edge.

@@ -354,8 +354,12 @@ def provenance(folder, inputs=None):
         if not lines or not re.fullmatch(r"[0-9a-f]{40}", lines[0].strip()):
             raise ValueError(f"{stamp}: first line is not a commit")
         changed = [line for line in lines[1:] if line.strip()]
-        return {"commit": lines[0].strip(), "date": date, "clean": not changed, "changed": len(changed), "how": stamp.name}
-    root = Path(git(folder, "rev-parse", "--show-toplevel").decode().strip())
+        return {"commit": lines[0].strip(), "date": date, "clean": not changed, "changed": len(changed),
+                "how": "The commit and the state of the tree were recorded beside the run as it started."}
+    try:
+        root = Path(git(folder, "rev-parse", "--show-toplevel").decode().strip())
+    except ValueError as error:
+        raise ValueError(f"cannot tell which commit {folder} was made on: no {stamp.name} beside it, and {error}") from None
     head = git(root, "rev-parse", "HEAD").decode().strip()
     if inputs is None:
         raise ValueError(f"{folder}: no {stamp.name}, and no report to compare with {root} at {head[:7]}")
@@ -368,7 +372,8 @@ def provenance(folder, inputs=None):
                              f"is unknown; record it in {stamp}")
     changed = [line for line in git(root, "status", "--porcelain").decode().splitlines() if line.strip()]
     return {"commit": head, "date": date, "clean": not changed, "changed": len(changed),
-            "how": f"git HEAD of {root}, whose files match the report's input hashes"}
+            "how": "The commit is the HEAD of the run's own checkout, whose files match every input hash in the "
+                   "run's report, and the state of the tree is that checkout's when this datasheet was made."}
 
 
 def run_name(source):
@@ -511,7 +516,8 @@ def gather(run, substitutes, waves, noise):
     except (json.JSONDecodeError, KeyError, TypeError) as error:
         raise ValueError(f"{report_path}: unreadable report ({error})") from None
     lines = read_values(run / "spec" / "values.csv")
-    figures = {"run": run_name(provenance(run, inputs)), "verdict": verdict, "substitutes": substitutes}
+    source = provenance(run, inputs)
+    figures = {"run": run_name(source), "run_how": source["how"], "verdict": verdict, "substitutes": substitutes}
 
     def bench_root(bench):
         return Path(substitutes[bench]) if bench in substitutes else run / "spec" / bench
@@ -696,7 +702,7 @@ def document(figures, plot_names):
         "## Source of the figures",
         "",
         f"Every figure below comes from the sign-off run of {f['run']} (verdict {f['verdict']}), unless its "
-        "table or caption names another run. The netlist column says what was simulated. \"Extracted core\" "
+        f"table or caption names another run. The date is the end of the run. {f['run_how']} The netlist column says what was simulated. \"Extracted core\" "
         "is the Magic extraction of the core's layout with its wiring capacitance, \"divider schematic\" the "
         "divider as drawn in SPICE, \"leaf schematic\" a block's own schematic, and \"model\" the real-number "
         "model with its parameters taken from block runs at the same corner. The typical value is the tt "

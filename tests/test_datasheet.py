@@ -157,6 +157,30 @@ class Sources(unittest.TestCase):
             with self.assertRaises(ValueError):
                 provenance(run)
 
+    def test_checkout(self):
+        import hashlib
+        import subprocess
+        with tempfile.TemporaryDirectory() as folder:
+            root = Path(folder)
+            (root / "bench").mkdir()
+            (root / "bench" / "step.sp").write_text("step\n")
+            run = root / "build" / "signoff" / "huastep"
+            run.mkdir(parents=True)
+            (run / "report.json").write_text("{}")
+            for command in (["init", "-q"], ["add", "bench"], ["-c", "user.name=test", "-c", "user.email=test@example.com",
+                                                                 "commit", "-q", "-m", "one"]):
+                subprocess.run(["git", "-C", folder, *command], check=True, capture_output=True)
+            (root / ".gitignore").write_text("build/\n")
+            digest = hashlib.sha256(b"step\n").hexdigest()
+            source = provenance(run, {"bench/step.sp": digest, "build/layout/core.gds": "0" * 64})
+            self.assertEqual((len(source["commit"]), source["clean"], source["changed"]), (40, False, 1))
+            with self.assertRaises(ValueError):
+                provenance(run, {"bench/step.sp": "0" * 64})
+            with self.assertRaises(ValueError):
+                provenance(run, {"bench/missing.sp": digest})
+            with self.assertRaises(ValueError):
+                provenance(run)
+
     def test_waves(self):
         with tempfile.TemporaryDirectory() as folder:
             path = Path(folder) / "step_wave.txt"

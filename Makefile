@@ -55,7 +55,12 @@ results:
 
 test: build
 	$(PYTHON) -m unittest discover -s tests -p 'test_*.py'
-	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+	mkdir -p build/signoff
+	status=0; for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  { git rev-parse HEAD && git status --porcelain; } > build/signoff/$$name.head; \
+	  signoff run $$config || status=1; \
+	done; exit $$status
 
 # drawn core: its own checks, then every locked row on its extraction
 core: build

@@ -75,3 +75,6 @@ The first loop over the strobes after `ready` in the powerup bench stepped from 
 
 ## Datasheet waveforms
 The powerup and step benches write their waveforms for the datasheet on a fixed grid with ngspice's `interpolate()`, after every measure. A plot-qualified vector of a node inside a subcircuit (`tran1.v(xdut.vdac)`) does not parse there, so each signal is first copied into a plain vector of the transient plot. The step bench's grid is half a clock, and the first plot of vdac at the strobes took the first point with the strobe high, up to 31 ns after its edge, where vdac had already fallen about 8 mV in the empty slot 0; the plot now takes the last point before the edge.
+
+## Tail margin on the extracted core
+The extracted core renumbers its devices, so the preamp tail's VDSAT could not be read there and tail_saturation was taken from the leaf schematic. The extraction keeps the net names xpreamp_tail and xpreamp_bias, so the preamp bench now reads the tail's VDS and gate voltage on the extracted core and sets a replica of one tail finger (nfet_01v8_lvt, w = 10, l = 2) in the bench to that bias in a second operating point; the replica's VDSAT gives the margin. The leaf figure is printed beside it: at 0.6 V input, 38.4 against 38.8 mV at ss_cold, 82.3 against 82.4 mV at tt and 117.7 against 117.5 mV at ff_hot (signoff sim of the preamp bench on commit 0e01aca with this deck).

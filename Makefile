@@ -62,7 +62,11 @@ core: build
 	signoff run signoff/core.toml
 	signoff run signoff/huastep.toml
 
-inl flow datasheet:
+# fine-mode INL of every code from the model, on the extracted core's parameters at CORNER
+inl: build
+	$(PYTHON) scripts/inl.py --mode $(MODE) --corner $(CORNER)
+
+flow datasheet:
 	@echo "make $@: not built yet (listed in signoff/pending)"; exit 1
 
 clean:

@@ -1,0 +1,126 @@
+`timescale 1ns/1fs
+
+// the model's records: +run=inl (fine levels 128..234), +run=settle (fine step 128 -> 234),
+// +run=trip +code=K (fast trip point at fast code K, the trip bench's stimulus)
+module huastep_model_run;
+
+  logic       clk = 1'b0;
+  logic       por_n = 1'b0;
+  logic       mode = 1'b0;
+  logic [7:0] code = 8'd128;
+  real        vmon = 0.0;
+  logic       bo_n, ready, strobe, fast, dec;
+
+  huastep_model dut (
+    .clk    (clk),
+    .por_n  (por_n),
+    .mode   (mode),
+    .code   (code),
+    .vmon   (vmon),
+    .bo_n   (bo_n),
+    .ready  (ready),
+    .strobe (strobe),
+    .fast   (fast),
+    .dec    (dec)
+  );
+
+  // 16 MHz
+  always #31.25 clk = ~clk;
+
+  // vmon as the trip bench drives it: held until t_anchor, then falling at slope (V/s)
+  real vmon_held = 3.0;
+  real t_anchor = 1e9;
+  real slope = 0.0;
+  function automatic real vmon_at(input real t);
+    return t < t_anchor ? vmon_held : vmon_held - slope * (t - t_anchor) * 1e-9;
+  endfunction
+  always #10 vmon = vmon_at($realtime);
+
+  // vdac (V) at each strobe's rise; the comparator's margin (input-referred) at this strobe and the last
+  real vdac_strobed;
+  real margin, margin_last, vmon_strobed, vmon_strobed_last;
+  event strobed;
+  always @(posedge strobe) begin
+    #0;
+    vdac_strobed = dut.vdac;
+    margin_last = margin;
+    vmon_strobed_last = vmon_strobed;
+    margin = dut.vpre / dut.gain(dut.vdac) - dut.offset(dut.vdac);
+    vmon_strobed = vmon_at($realtime);
+    -> strobed;
+  end
+
+  task automatic periods(input int count);
+    repeat (count) @(strobed);
+  endtask
+
+  string run;
+  int k;
+  real threshold, t_step, trip;
+
+  initial begin
+    dut.read_parameters();
+    if (!$value$plusargs("run=%s", run))
+      $fatal(1, "model run: no +run");
+    if (run == "inl") begin
+      // fine mode; each code held until its strobed level stands still
+      vmon_held = 3.0;
+      #2000 por_n = 1'b1;
+      code = 8'd128;
+      periods(60);
+      for (int c = 128; c <= 234; c++) begin
+        code = c[7:0];
+        periods(16);
+        $display("level %0d %.6f", c, vdac_strobed);
+      end
+    end else if (run == "settle") begin
+      // steady at 128, then one write of 234 just after a strobe
+      vmon_held = 3.0;
+      #2000 por_n = 1'b1;
+      code = 8'd128;
+      periods(60);
+      #100 code = 8'd234;
+      t_step = $realtime;
+      for (int p = 1; p <= 48; p++) begin
+        periods(1);
+        $display("strobe %0d %.3f %.6f", p, ($realtime - t_step) / 1000.0, vdac_strobed);
+      end
+    end else if (run == "trip") begin
+      if (!$value$plusargs("code=%d", k))
+        $fatal(1, "model run: no +code");
+      mode = 1'b1;
+      code = 8'(8 * k);
+      threshold = k * 0.1125;
+      vmon_held = threshold + 0.08;
+      t_anchor = 48000;
+      slope = 2000.0;
+      #2000 por_n = 1'b1;
+      wait (ready);
+      if ($realtime + 4000 > t_anchor)
+        $fatal(1, "model run: ready too late for the anchor");
+      #(t_anchor - $realtime - 4000);
+      repeat (400) begin
+        #10;
+        if (!bo_n)
+          $fatal(1, "model run: bo_n not high before the ramp");
+      end
+      @(negedge bo_n);
+      trip = vmon_at($realtime);
+      $display("trip_mv = %.4f", 1000.0 * trip);
+      $display("err_mv = %.4f", 1000.0 * (trip - threshold));
+      // off the ramp's 4 mV grid: vmon where the margin of the last two strobes crosses zero
+      trip = vmon_strobed_last + (vmon_strobed - vmon_strobed_last) * margin_last / (margin_last - margin);
+      $display("exact_err_mv = %.4f", 1000.0 * (trip - threshold));
+    end else begin
+      $fatal(1, "model run: unknown run %s", run);
+    end
+    $finish;
+  end
+
+  // a run that never ends fails
+  initial begin
+    #1e8;
+    $fatal(1, "model run: no end within 100 ms");
+  end
+
+endmodule

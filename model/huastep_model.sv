@@ -146,15 +146,24 @@ module huastep_model (
     dec = 1'b0;
   end
 
-  // driver: switch to vref after t_driver, back to vss after t_driver plus the area offset
+  // driver: switch to vref after t_on, back to vss after t_on plus the area offset;
+  // t_on grows where a negative offset would otherwise ask for a switch before the edge
+  function automatic real area();
+    return cutoff ? area_fast : area_fine;
+  endfunction
+
+  function automatic real t_on();
+    return t_driver > -area() ? t_driver : -area();
+  endfunction
+
   always @(posedge stream) begin
-    #(t_driver * 1e9);
+    #(t_on() * 1e9);
     advance();
     drive = 1'b1;
   end
 
   always @(negedge stream) begin
-    #((t_driver + (cutoff ? area_fast : area_fine)) * 1e9);
+    #((t_on() + area()) * 1e9);
     advance();
     drive = 1'b0;
   end

@@ -95,14 +95,19 @@ module huastep_model_run;
       t_anchor = 48000;
       slope = 2000.0;
       #2000 por_n = 1'b1;
+      // as the transistor bench: no trip point unless bo_n is high for 4 us before the ramp
       wait (ready);
-      if ($realtime + 4000 > t_anchor)
-        $fatal(1, "model run: ready too late for the anchor");
+      if ($realtime + 4000 > t_anchor) begin
+        $display("no_trip: ready too late for the anchor");
+        $finish;
+      end
       #(t_anchor - $realtime - 4000);
       repeat (400) begin
         #10;
-        if (!bo_n)
-          $fatal(1, "model run: bo_n not high before the ramp");
+        if (!bo_n) begin
+          $display("no_trip: bo_n not high before the ramp");
+          $finish;
+        end
       end
       @(negedge bo_n);
       trip = vmon_at($realtime);

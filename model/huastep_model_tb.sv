@@ -115,6 +115,10 @@ module huastep_model_tb;
     periods(60);
     with_area = vdac_strobed;
     check("pulse-area offset, fast code 16", with_area - without_area, 16 * 100e-12 / 2e-6 * 1.2, 0.02e-3);
+    // shorter pulses than the driver's delay can take: the same shift, negative
+    dut.area_fast = -100e-12;
+    periods(60);
+    check("negative pulse-area offset, fast code 16", vdac_strobed - without_area, -16 * 100e-12 / 2e-6 * 1.2, 0.02e-3);
     dut.area_fast = 0.0;
     periods(60);
 

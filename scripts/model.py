@@ -159,9 +159,40 @@ def simulate(folder, deck):
     result = subprocess.run(["ngspice", "-b", deck], cwd=folder, capture_output=True, text=True)
     log = result.stdout + result.stderr
     (folder / (Path(deck).stem + ".log")).write_text(log)
-    if result.returncode != 0 or re.search(r"^Error", log, re.M) or re.search(r"^(comp|trip): ", log, re.M):
+    if result.returncode != 0 or re.search(r"^Error", log, re.M) or re.search(r"^comp: ", log, re.M):
         raise BenchError(f"ngspice failed on {deck}; see {folder}")
     return log, time.monotonic() - start
+
+
+def simulate_trip(folder, deck):
+    """A transistor trip run, which may end without a trip point: its log and time."""
+    start = time.monotonic()
+    result = subprocess.run(["ngspice", "-b", deck], cwd=folder, capture_output=True, text=True)
+    log = result.stdout + result.stderr
+    (folder / (Path(deck).stem + ".log")).write_text(log)
+    if result.returncode != 0:
+        raise BenchError(f"ngspice failed on {deck}; see {folder}")
+    return log, time.monotonic() - start
+
+
+def trip_error(log):
+    """err_mv of a transistor trip run, or None where the run ended and the monitor gave no trip point.
+
+    The trip bench prints a reason ('trip: ...') when BO_N was not high before the ramp, and its
+    measures fail when BO_N never falls; a run that did not finish, or failed otherwise, is an error.
+    """
+    if not re.search(r"^No\. of Data Rows", log, re.M):
+        raise BenchError("the transistor trip run did not finish")
+    errors = re.findall(r"^Error: (.*)$", log, re.M)
+    if re.search(r"^trip: ", log, re.M) and not errors:
+        return None
+    if errors:
+        expected = ("measure  tfall  when(WHEN) : out of interval", "measure  vtrip  find(FIND)",
+                    'RHS "1000*(vtrip - threshold)" invalid')
+        if all(error.startswith(expected) for error in errors) and "err_mv" not in log:
+            return None
+        raise BenchError(f"the transistor trip run failed: {errors[0]}")
+    return log_figure(log, "err_mv")
 
 
 def run_binary(binary, args, folder, name):
@@ -259,7 +290,7 @@ def main():
 
     # three processes at most: the two transistor trips, and the block runs then the model's build
     with ThreadPoolExecutor(max_workers=3) as pool:
-        trips = {code: pool.submit(simulate, folder, f"trip_{code}.sp") for code in TRIP_CODES}
+        trips = {code: pool.submit(simulate_trip, folder, f"trip_{code}.sp") for code in TRIP_CODES}
         blocks = pool.submit(characterise, folder)
         logs, model_binary, tb_binary = blocks.result()
         trip_logs = {code: future.result() for code, future in trips.items()}
@@ -290,18 +321,28 @@ def main():
         start = time.monotonic()
         output = run_binary(model_binary, [*args, "+run=trip", f"+code={code}"], folder, f"model_trip_{code}")
         model_seconds[code] = time.monotonic() - start
-        model_trip[code] = log_figure(output, "err_mv")
-        model_exact[code] = log_figure(output, "exact_err_mv")
-    transistor_trip = {code: log_figure(log, "err_mv") for code, (log, _) in trip_logs.items()}
-    agree, _ = agreement(model_trip, transistor_trip)
+        if re.search(r"^no_trip: ", output, re.M):
+            model_trip[code] = model_exact[code] = None
+        else:
+            model_trip[code] = log_figure(output, "err_mv")
+            model_exact[code] = log_figure(output, "exact_err_mv")
+    transistor_trip = {code: trip_error(log) for code, (log, _) in trip_logs.items()}
 
     print(f"inl_lsb = {abs(inl):.4f}")
     print(f"settle_mv = {settle:.5f}")
-    print(f"agree_mv = {agree:.3f}")
+    # with no trip point on either side there is no agreement to measure: the row stays unmeasured
+    found = [code for code in TRIP_CODES if model_trip[code] is not None and transistor_trip[code] is not None]
+    if len(found) == len(TRIP_CODES):
+        agree, _ = agreement(model_trip, transistor_trip)
+        print(f"agree_mv = {agree:.3f}")
     for code in TRIP_CODES:
-        print(f"trip_model_{code}_mv = {model_trip[code]:.3f}")
-        print(f"trip_transistor_{code}_mv = {transistor_trip[code]:.3f}")
-        print(f"trip_model_exact_{code}_mv = {model_exact[code]:.3f}")
+        for side, trips in (("model", model_trip), ("transistor", transistor_trip)):
+            if trips[code] is None:
+                print(f"trip_{side}_{code}_found = 0")
+            else:
+                print(f"trip_{side}_{code}_mv = {trips[code]:.3f}")
+        if model_exact[code] is not None:
+            print(f"trip_model_exact_{code}_mv = {model_exact[code]:.3f}")
     print(f"trip_transistor_s = {trip_logs[16][1]:.1f}")
     print(f"trip_model_s = {model_seconds[16]:.3f}")
     print(f"r_fine_high_kohm = {values['r_fine_high_600'][0] / 1e3:.2f}")

@@ -5,7 +5,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
 from model import (BenchError, agreement, at_vmon, endpoint_inl, parse_levels, parse_strobes,  # noqa: E402
-                   settle_distance, worst)
+                   settle_distance, trip_error, worst)
 
 CASES = Path(__file__).resolve().parent / "cases"
 LSB = 14.0625
@@ -145,6 +145,24 @@ class Records(unittest.TestCase):
                          {1: 0.601234, 2: 0.62})
         with self.assertRaises(BenchError):
             parse_strobes("strobe 1 15.900 nan\n")
+
+
+
+class TripLogs(unittest.TestCase):
+    def test_trip_point(self):
+        self.assertEqual(trip_error((CASES / "trip_log_tt_16.log").read_text()), -0.212)
+
+    def test_no_trip_point(self):
+        self.assertIsNone(trip_error((CASES / "trip_log_no_trip.log").read_text()))
+
+    def test_unfinished_or_failed_run_fails(self):
+        text = (CASES / "trip_log_tt_16.log").read_text()
+        with self.assertRaises(BenchError):
+            trip_error(text.replace("No. of Data Rows", "No data"))
+        with self.assertRaises(BenchError):
+            trip_error(text + "Error: unknown subckt: huastep\n")
+        with self.assertRaises(ValueError):
+            trip_error(text.replace("err_mv = -0.212", "err_mv = "))
 
 
 if __name__ == "__main__":

@@ -121,6 +121,17 @@ monitor; project rows are its own, beyond the specification's.
      - The preamp bench's tail margin is read where the extracted core can give it;
        where it cannot, the pending list says why.
      - row tail_saturation; pending list
+   * - M1
+     - A model whose driver, filter and comparator figures are typed in, or taken from
+       the schematic, misses what the drawn core does: a path resistance that differs
+       between the stream's states in fine mode bows the fine transfer between the few
+       codes that the transistor rows run (fine mode only at code 176, at tt).
+     - Serious
+     - The model bench measures each figure on the extracted core at the corner (path
+       resistance per mode and state, capacitances, pulse-area offset, preamp gain and
+       pole, comparator offset and delay) and runs the model on those figures.
+     - model bench, rows inl_fine, settle_fine and model_agree; planted circuit fault
+       tg_nfet_gate_on_fastb (LVS clean) fails inl_fine
    * - S1
      - A MODE change froze the decision for 5 fine or 16 fast periods: a brown-out
        1 µs after entering fast mode stayed hidden for about 31 µs.

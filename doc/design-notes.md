@@ -72,3 +72,9 @@ Once the core's rows ran on its extraction, the planted fault bo_n_stuck_low (th
 
 ## Power-up bench hung on a failed measure
 The first loop over the strobes after `ready` in the powerup bench stepped from one measured strobe to the next; past the last strobe the measure failed, kept its old value, and the loop never ended. The loop now counts strobes at the fast period from the first one and reads the inputs with `find`, which cannot fail inside the run.
+
+## Model: a negative pulse-area offset stopped the model
+With the planted fault tg_nfet_gate_on_fastb, the pulse-area offset that the model bench reads from the current into vdac came out at −728 ps in fine mode (the transmission gate's nfet, on in both states, lets each edge move the filter's middle node). The model delayed each switch-off by the driver's delay plus that offset, a negative delay, and Verilator stopped with a missed time slot, so the INL row went unmeasured instead of failing. The switch-on delay now grows to the offset's magnitude where the offset is larger than the driver's delay, so every delay stays positive and each pulse keeps its measured area; the model's testbench checks a negative offset against its known shift.
+
+## Model bench: a monitor with no trip point failed the whole bench
+With the same fault the transistor trip bench finds BO_N low before the ramp, its measures fail, and the model bench first stopped there, leaving inl_fine unmeasured. A transistor or model trip run that finishes without a trip point is now reported as such (trip_..._found = 0) and agree_mv is left out, so model_agree stays unmeasured and fails while the INL and settling rows are judged; a run that does not finish, or fails in any other way, still stops the bench.

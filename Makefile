@@ -9,7 +9,7 @@ export TMPDIR := /tmp
 
 .DELETE_ON_ERROR:
 
-.PHONY: build cosim tb synth layout sim mc crossings results test core inl flow datasheet clean
+.PHONY: build cosim tb synth layout sim mc crossings results test core model inl flow datasheet clean
 
 build: cosim tb synth layout
 
@@ -61,6 +61,17 @@ test: build
 core: build
 	signoff run signoff/core.toml
 	signoff run signoff/huastep.toml
+
+# the model's self-checking testbench on ideal parameters
+model: build/model_tb/huastep_model_tb.log
+
+build/model_tb/huastep_model_tb.log: rtl/ddpm_mod.sv model/huastep_model.sv model/huastep_model_tb.sv
+	mkdir -p build/model_tb
+	verilator --binary --timing --timescale 1ns/1fs -j 1 --top-module huastep_model_tb --Mdir build/model_tb/obj \
+	  -o huastep_model_tb $^ > build/model_tb/build.log 2>&1 || { cat build/model_tb/build.log; exit 1; }
+	build/model_tb/obj/huastep_model_tb > $@
+	cat $@
+	grep -qx 'failures = 0' $@
 
 # fine-mode INL of every code from the model, on the extracted core's parameters at CORNER
 inl: build

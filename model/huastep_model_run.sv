@@ -1,7 +1,6 @@
 `timescale 1ns/1fs
 
-// the model's records: +run=inl (fine levels 128..234), +run=settle (fine step 128 -> 234),
-// +run=trip +code=K (fast trip point at fast code K, the trip bench's stimulus)
+// records for the model bench: +run=inl, +run=settle, or +run=trip with +code=K
 module huastep_model_run;
 
   logic       clk = 1'b0;

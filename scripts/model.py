@@ -241,6 +241,9 @@ def parameters_from(logs, vref):
     values["tau_p"] = ((values["tau_p_600"][0] + values["tau_p_1100"][0]) / 2, "s")
     comp = logs["model_comp_600"]
     values["t_decide"] = ((log_figure(comp, "delay_fall_ns") + log_figure(comp, "delay_rise_ns")) / 2 * 1e-9, "s")
+    # the time constants that the model's resistances and capacitance make, beside tau_fast_step
+    values["tau_fine_model"] = (values["r_fine_high_600"][0] * values["c_f"][0], "s")
+    values["tau_fast_model"] = (values["r_fast_high_600"][0] * values["c_f"][0], "s")
     for name, (value, unit) in values.items():
         if not math.isfinite(value):
             raise BenchError(f"parameter {name} is not a number")
@@ -330,7 +333,7 @@ def main():
 
     print(f"inl_lsb = {abs(inl):.4f}")
     print(f"settle_mv = {settle:.5f}")
-    # with no trip point on either side there is no agreement to measure: the row stays unmeasured
+    # a side with no trip point leaves no agreement to measure: the row stays unmeasured
     found = [code for code in TRIP_CODES if model_trip[code] is not None and transistor_trip[code] is not None]
     if len(found) == len(TRIP_CODES):
         agree, _ = agreement(model_trip, transistor_trip)

@@ -118,9 +118,10 @@ monitor; project rows are its own, beyond the specification's.
      - Once the core is drawn, tail_saturation would still come from the leaf
        schematic with estimated loads.
      - Minor
-     - The preamp bench's tail margin is read where the extracted core can give it;
-       where it cannot, the pending list says why.
-     - row tail_saturation; pending list
+     - The preamp bench reads the tail's VDS and gate voltage on the extracted core
+       (its nets keep their names there) and the VDSAT of a replica tail finger set to
+       that bias, because the extracted devices are renumbered.
+     - row tail_saturation, on the extracted core
    * - M1
      - A model whose driver, filter and comparator figures are typed in, or taken from
        the schematic, misses what the drawn core does: a path resistance that differs

@@ -14,7 +14,7 @@ rfast fastx fast 1k
 xdriver stream vref dds vdd 0 driver
 xfilter dds fast vdac vref vdd 0 filter
 * next stage: preamp input
-xpre vdac vdac outp outn vdd 0 preamp
+xpre vdac vdac outp outn bias vdd 0 preamp
 
 .save v(dds) v(vdac) v(vref) v(stream)
 .control

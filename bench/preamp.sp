@@ -9,13 +9,13 @@ einp inpx cm dif 0 0.5
 einn innx cm dif 0 -0.5
 rinp inpx inp 1k
 rinn innx inn 1k
-xpre inp inn outp outn vdd 0 preamp
+xpre inp inn outp outn bias vdd 0 preamp
 
 * next stage: the latch, parked in precharge
 vstb strobe 0 0
 vrdy ready 0 0
 vpor por_n 0 0
-xlat outp outn strobe ready por_n bo_n dec vdd 0 latch
+xlat outp outn strobe ready por_n bo_n dec bias vdd 0 latch
 
 .save v(outp) v(outn) v(xpre.tail)
 .control

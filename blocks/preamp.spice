@@ -1,5 +1,5 @@
 * resistively loaded preamp
-.subckt preamp inp inn outp outn vdd vss
+.subckt preamp inp inn outp outn bias vdd vss
 * input pair
 * w*l = 10 um2 for 2.5 mV pair sigma; w/l = 40 for deep weak inversion and tail headroom
 xm1 outn inp tail vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74

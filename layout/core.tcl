@@ -442,7 +442,7 @@ proc draw_core_cmp {} {
         {d2n sky130_fd_pr__nfet_01v8 0.84 0.15 1 hold {dummy vss}}
         {g1na sky130_fd_pr__nfet_01v8 1.26 0.15 1 hold {gate_b and1}}
         {g1nb sky130_fd_pr__nfet_01v8 1.26 0.15 1 ready_in {and1 and2}}
-        {g1nc sky130_fd_pr__nfet_01v8 1.26 0.15 1 por_in {and2 vss}}
+        {g1nc sky130_fd_pr__nfet_01v8 1.26 0.15 1 por_in {and2 and3}}
         {g2n sky130_fd_pr__nfet_01v8_lvt 2 0.15 1 gate_b {bo_n vss}}
         {r1n sky130_fd_pr__nfet_01v8 0.42 0.15 1 ready {ready_b vss}}
         {r2n sky130_fd_pr__nfet_01v8 0.42 0.15 1 ready_b {ready_in vss}}
@@ -499,7 +499,7 @@ proc draw_core_cmp {} {
     apply $chan lns [expr {$yn - 1.3}] -0.6 {
         vss {set ltail l_outp reset_n dec and2 bo_n por_in} {stack3 l_outn clock}
         {left right hold ready_b} {set_n reset hold_b gate_b ready_in strobe_b}
-        {stack4 stack1 stack2 dummy por_b} and1
+        {stack4 stack1 stack2 dummy por_b} {and1 and3}
     }
     # clock only a pad under l_inp and l_inn; vss tracks shield them from the rest
     # latch outputs on neighbouring tracks between two shields, so both see the same load
@@ -538,7 +538,7 @@ proc draw_core_cmp {} {
     apply $riser 77.4 {lng hold} {lns hold} {lpg hold} {lps hold}
     apply $riser 78.3 {lns dec} {lps dec} {top dec}
     apply $riser 79.6 {lns dummy} {lps dummy}
-    apply $riser 83.0 {lng gate_b} {lns gate_b} {lpg gate_b} {lps gate_b}
+    apply $riser 83.0 {lng gate_b} {lns gate_b} {lpg gate_b} {lps gate_b} {wps gate_b}
     apply $riser 85.0 {lng ready_in} {lns ready_in} {lpg ready_in} {lps ready_in}
     apply $riser 85.9 {lns bo_n} {lps bo_n} {top bo_n}
     apply $riser 86.9 {lng ready} {lpg ready} {top ready}
@@ -547,10 +547,64 @@ proc draw_core_cmp {} {
     apply $riser 89.8 {lng por_n} {lpg por_n} {top por_n}
     apply $riser 90.7 {lng por_b} {lns por_b} {lpg por_b} {lps por_b}
     apply $riser 92.7 {lng strobe} {lpg strobe} {top strobe}
-    apply $riser 93.6 {lng strobe_b} {lns strobe_b} {lpg strobe_b} {lps strobe_b}
+    apply $riser 93.6 {lng strobe_b} {lns strobe_b} {lpg strobe_b} {lps strobe_b} {wng strobe_b} {wpg strobe_b}
     apply $riser 94.4 {lns clock} {lps clock} {lpg clock}
-    apply $riser 98.8 {rail vdd} {lps vdd}
-    apply $riser 99.6 {rail vss} {lns vss}
+    apply $riser 98.8 {rail vdd} {lps vdd} {wps vdd}
+    apply $riser 99.6 {rail vss} {lns vss} {wns vss}
+
+
+    # strobe watchdog below the latch, its timing capacitor under it
+    set wyn 75.9
+    set wyp 84.5
+    set wrow {
+        {w5 sky130_fd_pr__nfet_01v8_lvt 0.42 8 1 bias {vss watch}}
+        {w6n sky130_fd_pr__nfet_01v8 0.42 1 1 watch {vss dead}}
+        {w7n sky130_fd_pr__nfet_01v8 0.42 0.15 1 dead {vss alive}}
+        {g1nd sky130_fd_pr__nfet_01v8 1.26 0.15 1 alive {vss and3}}
+        {w3na sky130_fd_pr__nfet_01v8 0.84 0.15 1 strobe_copy {recharge_b stack5}}
+        {w3nb sky130_fd_pr__nfet_01v8 0.84 0.15 1 strobe_late_b {stack5 vss}}
+        {w8 sky130_fd_pr__nfet_01v8 3 2 1 strobe_late_b {vss vss}}
+        {w2n sky130_fd_pr__nfet_01v8 0.42 4 1 strobe_copy {strobe_late_b vss}}
+        {w1n sky130_fd_pr__nfet_01v8 0.42 0.15 1 strobe_b {strobe_copy vss}}
+    }
+    set wprow {
+        {w6p sky130_fd_pr__pfet_01v8 1 1 1 watch {vdd dead}}
+        {w7p sky130_fd_pr__pfet_01v8 1 0.15 1 dead {vdd alive}}
+        {g1pd sky130_fd_pr__pfet_01v8 1 0.15 1 alive {vdd gate_b}}
+        {w4 sky130_fd_pr__pfet_01v8 4 0.35 1 recharge_b {watch vdd}}
+        {w3pa sky130_fd_pr__pfet_01v8 0.42 0.15 1 strobe_copy {vdd recharge_b}}
+        {w3pb sky130_fd_pr__pfet_01v8 0.42 0.15 1 strobe_late_b {recharge_b vdd}}
+        {w2p sky130_fd_pr__pfet_01v8 0.42 0.15 1 strobe_copy {strobe_late_b vdd}}
+        {w1p sky130_fd_pr__pfet_01v8 1 0.15 1 strobe_b {strobe_copy vdd}}
+    }
+    set wx 67.0
+    set wpx 80.5
+    apply $row $wx $wyn $gap wng wns $wrow 1
+    set wpc [apply $row $wpx $wyp $gap wpg wps $wprow 1]
+    set wpend [expr {[dict get $wpc w1p] + 1.0}]
+    apply $tap p [expr {$wx - 0.7}] 93.6 $wyn wns vss [expr {$wx - 0.35}]
+    apply $rect nwell [expr {$wpx - 1.2}] [expr {$wyp - 1.4}] [expr {$wpend + 0.4}] [expr {$wyp + 4.5}]
+    apply $tap n [expr {$wpx - 0.7}] [expr {$wpend - 0.2}] $wyp wps vdd [expr {$wpx - 0.35}]
+    apply $chan wns [expr {$wyn - 1.3}] -0.6 {vss {watch alive recharge_b strobe_copy} {dead and3 strobe_late_b} stack5}
+    apply $chan wng [expr {$wyn + 4.0}] 0.6 {{bias dead strobe_copy strobe_b} {watch alive strobe_late_b}}
+    apply $chan wps [expr {$wyp - 1.6}] -0.6 {vdd {watch strobe_copy} {dead gate_b strobe_late_b} {alive recharge_b}}
+    apply $chan wpg [expr {$wyp + 5.0}] 0.6 {{watch recharge_b strobe_b} {dead strobe_late_b} {alive strobe_copy}}
+    apply $riser 66.0 {bb bias} {wng bias}
+    apply $riser 76.4 {wns watch} {wng watch} {wps watch} {wpg watch}
+    apply $riser 77.2 {wns dead} {wng dead} {wps dead} {wpg dead}
+    apply $riser 78.0 {wns alive} {wng alive} {wps alive} {wpg alive}
+    apply $riser 80.9 {wns and3} {lns and3}
+    apply $riser 84.3 {wns recharge_b} {wps recharge_b} {wpg recharge_b}
+    apply $riser 86.6 {wns strobe_late_b} {wng strobe_late_b} {wps strobe_late_b} {wpg strobe_late_b}
+    apply $riser 88.0 {wns strobe_copy} {wng strobe_copy} {wps strobe_copy} {wpg strobe_copy}
+
+    # timing capacitor: top plate up to the watch riser in met4, bottom plate to the vss riser
+    set mx 84.0; set my 60.0
+    apply $place cw sky130_fd_pr__cap_mim_m3_1 $mx $my w 16.5 l 16.5
+    apply $rect metal4 76.15 [expr {$my + 8.0}] 76.65 71.25
+    apply $v3 76.4 71.0
+    apply $rect metal3 76.2 70.75 76.6 [expr {$wyn - 1.7}]
+    apply $rect metal3 [expr {$mx + 9.0}] [expr {$my - 3.0}] 99.8 [expr {$my + 3.0}]
 
     # stubs, tracks, risers
     array set lo {}; array set hi {}

@@ -29,7 +29,7 @@ vmonsrc vmon_ideal 0 pwl(0 {threshold+0.1} {tstop+1u} {threshold+0.1} {tstop+1.0
 rmon vmon_ideal vmon 10
 .include $ROOT/bench/monitor.inc
 
-.save v(bo_n) v(ready) v(strobe) v(clk) v(vmon) v(xdut.xcore.xlatch.watch) v(xdut.xcore.xlatch.alive)
+.save v(bo_n) v(ready) v(strobe) v(clk) v(vmon)
 .control
 set num_threads=1
 * the fixture's clock, limited to a count of pulses; stops 1 and 2 invert it to end high

@@ -78,9 +78,13 @@ monitor; project rows are its own, beyond the specification's.
    * - R8
      - A clock that stops after ``ready`` freezes BO_N deasserted while VMON falls.
      - Serious
-     - Planned: a clock-free strobe watchdog in the latch block. Not built yet; the
-       README states the behaviour.
-     - none yet; listed in the pending list (watchdog)
+     - A clock-free strobe watchdog in the latch block. Each rising strobe edge refills
+       a MIM capacitor through a short pulse, a current mirrored from the preamp's bias
+       bleeds it, and an inverter on it gives ``alive``, the fourth input of the output
+       gate, so a strobe stuck high or low times out. Timeout 37 µs at ff_hot, beyond
+       the 16 µs fine period, and 108 µs at ss_cold.
+     - clockstop bench with the clock held low, high, and high with the strobe high;
+       project row clockstop_delay (18 to 130 µs) at every corner
    * - R9
      - Fast mode took CODE[7:3] and dropped up to 7 fine LSBs at a mode change.
      - Minor

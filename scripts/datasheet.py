@@ -765,8 +765,9 @@ def document(figures, plot_names):
                  "decision", f["to_fine"], "µs", netlist["modechange"]),
         ]),
         "",
-        "A stopped clock freezes BO_N at its last value. There is no clock-free watchdog yet, so a system that "
-        "can lose CLK after `ready` must supervise it elsewhere.",
+        "If CLK stops after `ready`, with the strobe held high or low, a clock-free watchdog in the latch asserts "
+        "BO_N once no strobe edge has come for its timeout, which is longer than a fine period at every corner "
+        "and held under 130 µs by the project row clockstop_delay.",
         "",
         "## Electrical characteristics",
         "",
@@ -885,7 +886,7 @@ def document(figures, plot_names):
         "",
         "## Known limits",
         "",
-        "- A stopped clock freezes BO_N at its last value. A clock-free strobe watchdog is not built yet.",
+        "- A stopped clock asserts BO_N only after the watchdog's timeout, not at the next decision time.",
         "- The kit's res_high_po model has no voltage coefficient, so the nonlinearity of the divider's and "
         "the filter's resistors is not simulated, and the INL above does not include it.",
         "- ngspice has no periodic noise analysis and its devices are silent in transient, so no figure above "

@@ -83,7 +83,7 @@ The first recharge pulse came from a plain inverter after the strobe's input sta
 With a minimum-length recharge pfet (W = 4 µm, L = 0.15 µm) the watchdog never timed out at ff_hot: the pfet's off-state leakage, 18.5 nA at 1 V across it, matched the 16 nA bleed, and the node settled at 1.06 V, above the detector's threshold. At L = 0.35 µm the same pfet leaks about 1 pA (operating-point run of the device alone), and the node falls as designed.
 
 ## Watchdog: timeout spread over the corners
-The bleed is mirrored from the preamp's bias diode, so it follows (VDD − VGS)/R of the 1.35 MΩ bias resistor: 6.5 nA at ss_cold, 10.6 nA at tt and 16.3 nA at ff_hot through an nfet_01v8_lvt of 0.42 µm by 8 µm. With the MIM capacitor's own corner spread, the timeout spans a factor of about 2.9 between ss_cold and ff_hot. An lvt pfet in the detecting inverter, to raise its threshold at ss_cold, left the ratio unchanged and drew 0.6 µA more at ff_hot while the node sagged in fine mode, and a longer nfet there shortened the ff_hot timeout as much as the ss_cold one, so neither was kept. The capacitor (16.5 µm square, about 0.56 pF) places the timeout after the last strobe edge at 38 µs at ff_hot, 62 µs at tt and 109 µs at ss_cold on the extracted core (clockstop bench, `signoff sim signoff/huastep.toml clockstop` on commit 155856d). A smaller capacitor would bring ss_cold under 100 µs only by taking the ff_hot timeout closer to the 16 µs fine period, and a false flag in fine mode is the worse failure.
+The bleed is mirrored from the preamp's bias diode, so it follows (VDD − VGS)/R of the 1.35 MΩ bias resistor: 6.5 nA at ss_cold, 10.6 nA at tt and 16.3 nA at ff_hot through an nfet_01v8_lvt of 0.42 µm by 8 µm. With the MIM capacitor's own corner spread, the timeout spans a factor of about 2.9 between ss_cold and ff_hot. An lvt pfet in the detecting inverter, to raise its threshold at ss_cold, left the ratio unchanged and drew 0.6 µA more at ff_hot while the node sagged in fine mode, and a longer nfet there shortened the ff_hot timeout by 8 % and left the ss_cold one unchanged, so neither was kept. The capacitor (16.5 µm square, about 0.56 pF) places the timeout after the last strobe edge at 38 µs at ff_hot, 62 µs at tt and 109 µs at ss_cold on the extracted core (clockstop bench, `signoff sim signoff/huastep.toml clockstop` on commit 155856d). A smaller capacitor would bring ss_cold under 100 µs only by taking the ff_hot timeout closer to the 16 µs fine period, and a false flag in fine mode is the worse failure.
 
 ## Bench: a comparison in a let statement
 In the first clockstop bench, `let strobehigh = strobeend > vddhalf` redirected the output of `let` to a file named vddhalf instead of comparing, so the check of the strobe's final state failed in the run with the clock held high. Comparisons in `let` are written with `gt`.

@@ -1,4 +1,4 @@
-* strongarm latch, sr hold and brown-out output gate
+* strongarm latch, sr hold, strobe watchdog and brown-out output gate
 .subckt latch inp inn strobe ready por_n bo_n dec bias vdd vss
 
 * strobe input stage
@@ -71,22 +71,23 @@ xp2p por_in por_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.2
 
 * strobe watchdog
 * recharged by a pulse on each rising strobe edge, not by its level, so a clock stopped
-* with the strobe high times out as well as one stopped low
+* with the strobe high times out as well as one stopped low; the node starts discharged,
+* so alive stays low until the first strobe, while ready is low
 xw1n strobe_copy strobe_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ small load on strobe_b
 xw1p strobe_copy strobe_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xw2n strobe_late_b strobe_copy vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slow fall sets the pulse width
-xw8 vss strobe_late_b vss vss sky130_fd_pr__nfet_01v8 w=3 l=2 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ gate as delay capacitor
+xw8 vss strobe_late_b vss vss sky130_fd_pr__nfet_01v8 w=3 l=2 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ gate as delay capacitor, pulse about 3 ns
 xw2p strobe_late_b strobe_copy vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xw3na recharge_b strobe_copy stack5 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ low for the pulse
 xw3nb stack5 strobe_late_b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xw3pa recharge_b strobe_copy vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xw3pb recharge_b strobe_late_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xw4 watch recharge_b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ l=0.35, off-leakage at ff_hot under the bleed
-xw5 watch bias vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ about 10 nA from the preamp's bias diode
-xcw watch vss sky130_fd_pr__cap_mim_m3_1 w=16.5 l=16.5 $ sets the timeout with the bleed
+xw4 watch recharge_b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ refills within the pulse; l=0.35 keeps its ff_hot leakage far under the bleed
+xw5 watch bias vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 6.5 to 16 nA over the corners, mirrored from the preamp's bias diode
+xcw watch vss sky130_fd_pr__cap_mim_m3_1 w=16.5 l=16.5 $ 0.56 pF, timeout well over 16 us at ff_hot
 xw6n dead watch vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, little current on the slow ramp
 xw6p dead watch vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xw7n alive dead vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xw7n alive dead vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ squares up alive
 xw7p alive dead vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * output and gate
@@ -95,7 +96,7 @@ xg1nb and1 ready_in and2 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 nf=1 ad=0.365
 xg1nc and2 por_in and3 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 xg1nd and3 alive vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 xg1pa gate_b hold vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xg1pd gate_b alive vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xg1pd gate_b alive vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ watchdog input
 xg1pb gate_b ready_in vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xg1pc gate_b por_in vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ lvt, holds gate_b high at 0.9 V
 xg2n bo_n gate_b vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ lvt, pulls the 50 fF pin low at 0.9 V

@@ -29,7 +29,7 @@ vgrep grep 0 0
 vdrep drep 0 0
 xrep drep grep 0 0 sky130_fd_pr__nfet_01v8_lvt w=10 l=2 nf=1
 
-.save v(outp) v(outn) v(xpre.tail) v(xcore.xpreamp_tail) v(xcore.xpreamp_bias)
+.save v(outp) v(outn) v(xpre.tail) v(xcore.xpreamp_tail) v(xcore.bias)
 .control
 set num_threads=1
 op
@@ -38,7 +38,7 @@ let vdsat = @m.xpre.xm5.msky130_fd_pr__nfet_01v8_lvt[vdsat]
 let margin_leaf = 1000*(vds - vdsat)
 let ua = @m.xpre.xm5.msky130_fd_pr__nfet_01v8_lvt[id]/1u
 let vds_core = v(xcore.xpreamp_tail)
-let vbias_core = v(xcore.xpreamp_bias)
+let vbias_core = v(xcore.bias)
 alter vgrep = vbias_core
 alter vdrep = vds_core
 op

@@ -77,7 +77,7 @@ The first loop over the strobes after `ready` in the powerup bench stepped from 
 The powerup and step benches write their waveforms for the datasheet on a fixed grid with ngspice's `interpolate()`, after every measure. A plot-qualified vector of a node inside a subcircuit (`tran1.v(xdut.vdac)`) does not parse there, so each signal is first copied into a plain vector of the transient plot. The step bench's grid is half a clock, and the first plot of vdac at the strobes took the first point with the strobe high, up to 31 ns after its edge, where vdac had already fallen about 8 mV in the empty slot 0; the plot now takes the last point before the edge.
 
 ## Tail margin on the extracted core
-The extracted core renumbers its devices, so the preamp tail's VDSAT could not be read there and tail_saturation was taken from the leaf schematic. The extraction keeps the net names xpreamp_tail and xpreamp_bias, so the preamp bench now reads the tail's VDS and gate voltage on the extracted core and sets a replica of one tail finger (nfet_01v8_lvt, w = 10, l = 2) in the bench to that bias in a second operating point; the replica's VDSAT gives the margin. The leaf figure is printed beside it: at 0.6 V input, 38.4 against 38.8 mV at ss_cold, 82.3 against 82.4 mV at tt and 117.7 against 117.5 mV at ff_hot (signoff sim of the preamp bench on commit 0e01aca with this deck).
+The extracted core renumbers its devices, so the preamp tail's VDSAT could not be read there and tail_saturation was taken from the leaf schematic. The extraction keeps the tail net's name (xpreamp_tail) and the bias net is a port of the preamp (bias), so the preamp bench now reads the tail's VDS and gate voltage on the extracted core and sets a replica of one tail finger (nfet_01v8_lvt, w = 10, l = 2) in the bench to that bias in a second operating point; the replica's VDSAT gives the margin. The leaf figure is printed beside it: at 0.6 V input, 38.4 against 38.8 mV at ss_cold, 82.3 against 82.4 mV at tt and 117.7 against 117.5 mV at ff_hot (signoff sim of the preamp bench on commit 0e01aca with this deck).
 
 ## Model: a negative pulse-area offset stopped the model
 With the planted fault tg_nfet_gate_on_fastb, the pulse-area offset that the model bench reads from the current into vdac came out at −728 ps in fine mode (the transmission gate's nfet, on in both states, lets each edge move the filter's middle node). The model delayed each switch-off by the driver's delay plus that offset, a negative delay, and Verilator stopped with a missed time slot, so the INL row went unmeasured instead of failing. The switch-on delay now grows to the offset's magnitude where the offset is larger than the driver's delay, so every delay stays positive and each pulse keeps its measured area; the model's testbench checks a negative offset against its known shift.

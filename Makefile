@@ -9,9 +9,9 @@ export TMPDIR := /tmp
 
 .DELETE_ON_ERROR:
 
-.PHONY: build cosim tb synth layout sim mc crossings results test core inl flow datasheet clean
+.PHONY: build cosim tb synth layout routed sim mc crossings results test core inl flow datasheet clean
 
-build: cosim tb synth layout
+build: cosim tb synth layout routed
 
 cosim: build/cosim/ddpm_cosim.so
 
@@ -32,6 +32,21 @@ build/synth/ddpm_mod_cells.spice: rtl/ddpm_mod.sv flow/synth.tcl scripts/synth_s
 	mkdir -p build/synth
 	env -u TERM yosys -q -l build/synth/yosys.log -c flow/synth.tcl
 	$(PYTHON) scripts/synth_spice.py
+
+# the modulator through the kit's stock openroad flow, then as spice for the power bench
+FLOW_RESULTS := build/flow/results/sky130hd/ddpm_mod/base
+
+routed: build/flow/ddpm_mod_routed.spice
+
+$(FLOW_RESULTS)/6_final.odb: rtl/ddpm_mod.sv flow/config.mk flow/constraint.sdc flow/run.sh
+	rm -rf build/flow && mkdir -p build/flow
+	flow/run.sh > build/flow/run.log 2>&1 || { tail -40 build/flow/run.log; exit 1; }
+
+build/flow/ddpm_mod_routed.spice: $(FLOW_RESULTS)/6_final.odb scripts/routed_spice.py
+	$(PYTHON) scripts/routed_spice.py
+
+flow: routed
+	$(PYTHON) scripts/flow_check.py --summary
 
 layout: build/layout/core.gds
 
@@ -62,7 +77,7 @@ core: build
 	signoff run signoff/core.toml
 	signoff run signoff/huastep.toml
 
-inl flow datasheet:
+inl datasheet:
 	@echo "make $@: not built yet (listed in signoff/pending)"; exit 1
 
 clean:

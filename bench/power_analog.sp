@@ -31,11 +31,17 @@ meas tran tready when v(ready)=0.9 rise=1
 meas tran isupply avg i(vdd) from=$&tfrom to=$&tto
 meas tran iref avg i(vrefsrc) from=$&tfrom to=$&tto
 meas tran imon avg i(vmonsrc) from=$&tfrom to=$&tto
-let analog = -1e6*(isupply*vddval + iref*vrefval + imon*vmonval)
+let vddpart = -1e6*isupply*vddval
+let vrefpart = -1e6*iref*vrefval
+let vmonpart = -1e6*imon*vmonval
+let analog = vddpart + vrefpart + vmonpart
 if tready > tfrom
   echo "power: ready too late for the window"
 else
   echo "analog_uw = $&analog"
+  echo "analog_vdd_uw = $&vddpart"
+  echo "vref_uw = $&vrefpart"
+  echo "vmon_uw = $&vmonpart"
 end
 .endc
 .end

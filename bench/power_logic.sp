@@ -1,10 +1,11 @@
-fine-mode power of the modulator as its synthesised cells, code 128
-* run by scripts/power.py in its run folder, which holds the models (header.spice) and the kit cells (sc_hd.spice)
+fine-mode power of the routed modulator, code 128
+* run by scripts/power.py in its run folder, which holds the models (header.spice), the kit cells (sc_hd.spice)
+* and the routed netlist with its clock tree and wire capacitance (ddpm_mod_routed.spice)
 * one fine period inside the power-on hold is averaged: the same counting and stream as
 * after ready, plus the hold counter, so the figure bounds the logic's power after ready
 .include header.spice
 .include sc_hd.spice
-.include ddpm_mod_cells.spice
+.include ddpm_mod_routed.spice
 .options klu
 
 .param tpor=2u
@@ -31,12 +32,12 @@ vcode2 code2 0 0
 vcode1 code1 0 0
 vcode0 code0 0 0
 
-xmod clk por_n mode code0 code1 code2 code3 code4 code5 code6 code7 dec stream strobe fast ready vddd 0 ddpm_mod_cells
-* the core's input stages, estimated
-cstream stream 0 5f
-cstrobe strobe 0 5f
-cfast fast 0 5f
-cready ready 0 5f
+xmod clk por_n mode code0 code1 code2 code3 code4 code5 code6 code7 dec stream strobe fast ready vddd 0 ddpm_mod_routed
+* the core's input stages and wiring, as the flow's set_load
+cstream stream 0 24f
+cstrobe strobe 0 22f
+cfast fast 0 20f
+cready ready 0 25f
 
 .save i(vddd) v(stream)
 .control

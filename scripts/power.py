@@ -1,4 +1,4 @@
-"""Power bench: the analog core after ready, and the modulator as its synthesised cells."""
+"""Power bench: the analog core after ready, and the routed modulator with its clock tree and wires."""
 
 import os
 import re
@@ -21,6 +21,15 @@ def core_subcircuit():
     return match.group(0) + "\n"
 
 
+def supplies(analog, analog_vdd, vmon, vref, logic):
+    """Power by supply: the logic draws from VDD alone; the parts must add up to the analog figure."""
+    if abs(analog_vdd + vmon + vref - analog) > 1e-3 * max(1.0, abs(analog)):
+        raise ValueError(f"power: VDD {analog_vdd}, VMON {vmon} and VREF {vref} uW do not add up to {analog} uW")
+    vdd = analog_vdd + logic
+    return {"analog_uw": analog, "logic_uw": logic, "vdd_uw": vdd, "vmon_uw": vmon,
+            "vref_uw": vref, "total_uw": vdd + vmon + vref}
+
+
 def simulate(folder, deck):
     result = subprocess.run(["ngspice", "-b", deck], cwd=folder, capture_output=True, text=True)
     log = result.stdout + result.stderr
@@ -34,7 +43,7 @@ def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     header = Path(os.environ["SIGNOFF_HEADER"])
     netlist = Path(os.environ["SIGNOFF_NETLIST"])
-    cells = ROOT / "build/synth/ddpm_mod_cells.spice"
+    cells = ROOT / "build/flow/ddpm_mod_routed.spice"
     for needed in (header, netlist, cells, KIT_CELLS, ROOT / "build/cosim/ddpm_cosim.so"):
         if not needed.is_file():
             raise SystemExit(f"power: missing {needed}")
@@ -44,20 +53,20 @@ def main():
     (folder / "core.spice").write_text(core_subcircuit())
     (folder / "monitor.inc").write_text((ROOT / "bench/monitor.inc").read_text().replace("$ROOT", str(ROOT)))
     (folder / "sc_hd.spice").write_text(f".include {KIT_CELLS}\n")
-    (folder / "ddpm_mod_cells.spice").write_text(cells.read_text())
+    (folder / "ddpm_mod_routed.spice").write_text(cells.read_text())
     for deck in ("power_analog.sp", "power_logic.sp"):
         (folder / deck).write_text((ROOT / "bench" / deck).read_text())
 
-    analog = log_figure(simulate(folder, "power_analog.sp"), "analog_uw")
+    analog_log = simulate(folder, "power_analog.sp")
+    parts = [log_figure(analog_log, name) for name in ("analog_uw", "analog_vdd_uw", "vmon_uw", "vref_uw")]
     logic_log = simulate(folder, "power_logic.sp")
     logic = log_figure(logic_log, "logic_uw")
     slots = log_figure(logic_log, "stream_slots")
     # code 128 in fine mode: 128 high slots in a fine period, less a little for the edges
     if not 120 <= slots <= 130:
         raise SystemExit(f"power: the cells sent {slots:.1f} high slots in a fine period, not 128")
-    print(f"analog_uw = {analog:.3f}")
-    print(f"logic_uw = {logic:.3f}")
-    print(f"total_uw = {analog + logic:.3f}")
+    for name, value in supplies(*parts, logic).items():
+        print(f"{name} = {value:.3f}")
 
 
 if __name__ == "__main__":

@@ -72,3 +72,12 @@ Once the core's rows ran on its extraction, the planted fault bo_n_stuck_low (th
 
 ## Power-up bench hung on a failed measure
 The first loop over the strobes after `ready` in the powerup bench stepped from one measured strobe to the next; past the last strobe the measure failed, kept its old value, and the loop never ended. The loop now counts strobes at the fast period from the first one and reads the inputs with `find`, which cannot fail inside the run.
+
+## Flow: clock tree of the largest buffers, and hold buffers from the margin
+The first run of the stock flow on the modulator routed clean with positive slack, but built its clock tree of thirteen sky130_fd_sc_hd__clkbuf_16 with two bufinv_16 dummy loads (325 µm² of clock buffers for 68 registers at 16 MHz), and a hold uncertainty of 0.2 ns on top of the flow's 0.1 ns hold margin added nineteen dlygate4sd3 hold buffers, most of them between the synchroniser's stages (273 cells in all). The tree is now built from clkbuf_2 and clkbuf_4 with no dummy loads (CTS_ARGS in the flow's configuration: twelve clkbuf_4, 90 µm²), and the hold uncertainty is 0.05 ns beside the 5 % derate, which leaves no hold buffer and 249 cells with a worst hold slack of 0.155 ns at the fast corner. Mapping for area (ABC_AREA = 1) was tried and dropped: it gave 334 cells, and turned the synchroniser's clock gate into a NAND with an inverter at each of its 18 registers' clock pins. The flow also hands ABC the SDC's period as picoseconds (62.5); the configuration gives it 62500, and on this block both gave the same 220 synthesised cells.
+
+## Power bench: the routed modulator
+The logic part of the power bench ran the synthesised cells alone, with no clock tree and no wires, and 5 fF on each output. It now runs the flow's final netlist (scripts/routed_spice.py writes it as kit cells from the routed Verilog), with each net's extracted capacitance from the flow's SPEF (OpenRCX with the platform's rules, coupling included) lumped to ground, and the outputs loaded as the flow's set_load: the core's input gates, its extracted pin wiring and 10 fF for the wire between the blocks. Fill and tap cells hold no devices and are left out; the flow places no decap cells.
+
+## Power bench: the routed logic simulates several times slower
+With the routed netlist, the logic simulation ran about 3.7 minutes a microsecond once the modulator counts (a 3.5 µs trial took 10.8 minutes), against about 0.6 for the cells alone, so the whole fine period overran the power bench's 40 minutes. Over 0.3 µs of the reset phase the run took 609 timepoints, 140 of them rejected, against 261 and 3 with no wire capacitance: the lumped capacitors of 1 fF and more (126 of 276 nets, the clock nets among them) set the step through the truncation error of their charge, and those under 1 fF cost nothing. Looser settings move the figure over that window (default 37.6 µW; reltol = 1e-4 35.4; chgtol = 1e-13 40.9, with 270 timepoints; Gear 34.7; trapezoidal damping xmu = 0.2 38.4 and no faster), so none was taken. Not fixed yet: the full period was run outside signoff, with the same deck and netlists, and the bench's time stays listed.

@@ -102,9 +102,12 @@ monitor; project rows are its own, beyond the specification's.
        tree and wires left out of the logic figure could take power_fine to 61 to
        90 µW.
      - Moderate
-     - The synchroniser is clocked only near the wrap (see S3); the routed netlist's
-       clock tree and wires are counted once the flow is built.
-     - power bench, row power_fine (cells alone until the flow is built; listed)
+     - The synchroniser is clocked only near the wrap (see S3); the logic part of the
+       power bench runs the flow's routed netlist with its clock tree (twelve clkbuf_4)
+       and each net's extracted capacitance: logic 32.5 µW (20.9 as cells alone),
+       power_fine 56.0 µW at tt (scripts/power.py on the netlists of commit 6e6dae4).
+     - power bench, row power_fine (routed logic); flow bench, rows flow_violations,
+       flow_setup_slack and flow_hold_slack
    * - R12
      - vdiv is the comparator's weak input (267 kΩ Thevenin): each strobe edge kicked
        it by −12 and +10.5 mV (tt, schematic), and the offset bench, fed from 1 kΩ,

@@ -79,5 +79,5 @@ The first run of the stock flow on the modulator routed clean with positive slac
 ## Power bench: the routed modulator
 The logic part of the power bench ran the synthesised cells alone, with no clock tree and no wires, and 5 fF on each output. It now runs the flow's final netlist (scripts/routed_spice.py writes it as kit cells from the routed Verilog), with each net's extracted capacitance from the flow's SPEF (OpenRCX with the platform's rules, coupling included) lumped to ground, and the outputs loaded as the flow's set_load: the core's input gates, its extracted pin wiring and 10 fF for the wire between the blocks. Fill and tap cells hold no devices and are left out; the flow places no decap cells.
 
-## Power bench: the routed logic simulates several times slower
-With the routed netlist, the logic simulation ran about 3.7 minutes a microsecond once the modulator counts (a 3.5 µs trial took 10.8 minutes), against about 0.6 for the cells alone, so the whole fine period overran the power bench's 40 minutes. Over 0.3 µs of the reset phase the run took 609 timepoints, 140 of them rejected, against 261 and 3 with no wire capacitance: the lumped capacitors of 1 fF and more (126 of 276 nets, the clock nets among them) set the step through the truncation error of their charge, and those under 1 fF cost nothing. Looser settings move the figure over that window (default 37.6 µW; reltol = 1e-4 35.4; chgtol = 1e-13 40.9, with 270 timepoints; Gear 34.7; trapezoidal damping xmu = 0.2 38.4 and no faster), so none was taken. Not fixed yet: the full period was run outside signoff, with the same deck and netlists, and the bench's time stays listed.
+## Power bench: the routed logic simulates nearly three times slower
+With the routed netlist the power bench took 32 minutes at tt on commit 6e6dae4 (1.6 for the analog run, 30.5 for the logic), against 13 for the cells alone, within its 40 minutes but with little room. Over 0.3 µs of the reset phase the logic run took 609 timepoints, 140 of them rejected, against 261 and 3 with no wire capacitance: the lumped capacitors of 1 fF and more (126 of 276 nets, the clock nets among them) set the step through the truncation error of their charge, and those under 1 fF cost nothing. Looser settings move the figure over that window (default 37.6 µW; reltol = 1e-4 35.4; chgtol = 1e-13 40.9, with 270 timepoints; Gear 34.7; trapezoidal damping xmu = 0.2 38.4 and no faster), so none was taken and the deck keeps the default tolerances.

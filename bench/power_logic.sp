@@ -8,9 +8,10 @@ fine-mode power of the routed modulator, code 128
 .include ddpm_mod_routed.spice
 .options klu
 
-.param tpor=2u
-.csparam tfrom=2.5u
-.csparam tto=18.5u
+* reset released between clock edges; the window is one fine period from 0.5 us later
+.param tpor=0.53125u
+.csparam tfrom=1.03125u
+.csparam tto=17.03125u
 .csparam vddval={vdd}
 
 vddd vddd 0 {vdd}

@@ -30,6 +30,17 @@ def supplies(analog, analog_vdd, vmon, vref, logic):
             "vref_uw": vref, "total_uw": vdd + vmon + vref}
 
 
+def kit_cells_used(kit_text, *netlists):
+    """The kit's subcircuits that the netlists instantiate, so ngspice parses a few cells, not the library."""
+    blocks = {match.group(1): match.group(0) for match in
+              re.finditer(r"^\.subckt (\S+).*?^\.ends\b.*?$", kit_text, re.M | re.S | re.I)}
+    names = sorted({name for text in netlists for name in re.findall(r"\b(sky130_fd_sc_hd__\w+)", text)})
+    missing = [name for name in names if name not in blocks]
+    if not names or missing:
+        raise ValueError(f"power: kit cells {missing or 'none'} not found")
+    return "".join(blocks[name] + "\n" for name in names)
+
+
 def simulate(folder, deck):
     result = subprocess.run(["ngspice", "-b", deck], cwd=folder, capture_output=True, text=True)
     log = result.stdout + result.stderr
@@ -52,10 +63,14 @@ def main():
     (folder / "netlist.spice").write_text(netlist.read_text())
     (folder / "core.spice").write_text(core_subcircuit())
     (folder / "monitor.inc").write_text((ROOT / "bench/monitor.inc").read_text().replace("$ROOT", str(ROOT)))
-    (folder / "sc_hd.spice").write_text(f".include {KIT_CELLS}\n")
     (folder / "ddpm_mod_routed.spice").write_text(cells.read_text())
     for deck in ("power_analog.sp", "power_logic.sp"):
         (folder / deck).write_text((ROOT / "bench" / deck).read_text())
+    try:
+        used = kit_cells_used(KIT_CELLS.read_text(), cells.read_text(), (ROOT / "bench/power_logic.sp").read_text())
+    except ValueError as error:
+        raise SystemExit(str(error)) from None
+    (folder / "sc_hd.spice").write_text(f"* cells of {KIT_CELLS} that the routed netlist and the deck use\n" + used)
 
     analog_log = simulate(folder, "power_analog.sp")
     parts = [log_figure(analog_log, name) for name in ("analog_uw", "analog_vdd_uw", "vmon_uw", "vref_uw")]

@@ -4,7 +4,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
 from figures import log_figure  # noqa: E402
-from power import supplies  # noqa: E402
+from power import kit_cells_used, supplies  # noqa: E402
 
 ANALOG_LOG = """tready = 1.141600e-04
 analog_uw = 23.5
@@ -41,3 +41,33 @@ class Supplies(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+KIT = """* kit
+.subckt sky130_fd_sc_hd__inv_1 A VGND VNB VPB VPWR Y
+X0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u
+.ends
+
+.subckt sky130_fd_sc_hd__buf_1 A VGND VNB VPB VPWR X
+X0 X A VGND VNB sky130_fd_pr__nfet_01v8 w=520000u l=150000u
+.ends
+
+.subckt sky130_fd_sc_hd__dfrtp_1 CLK D RESET_B VGND VNB VPB VPWR Q
+X0 Q D VGND VNB sky130_fd_pr__nfet_01v8 w=420000u l=150000u
+.ends
+"""
+
+
+class KitCells(unittest.TestCase):
+    def test_only_used_cells(self):
+        used = kit_cells_used(KIT, "x1 a 0 0 vdd vdd y sky130_fd_sc_hd__inv_1\n", "x2 c d r 0 0 v v q sky130_fd_sc_hd__dfrtp_1")
+        self.assertIn(".subckt sky130_fd_sc_hd__inv_1 ", used)
+        self.assertIn(".subckt sky130_fd_sc_hd__dfrtp_1 ", used)
+        self.assertNotIn("buf_1", used)
+        self.assertEqual(used.count(".ends"), 2)
+
+    def test_missing_cell_fails(self):
+        with self.assertRaises(ValueError):
+            kit_cells_used(KIT, "x1 a 0 0 vdd vdd y sky130_fd_sc_hd__nand2_1\n")
+        with self.assertRaises(ValueError):
+            kit_cells_used(KIT, "r1 a b 1k\n")

@@ -224,6 +224,8 @@ def netlist_of(folder):
         parts.append(("leaf schematic" if len(leaves) == 1 else "leaf schematics") + f" ({', '.join(leaves)})")
     if "ddpm_mod_cells" in used:
         parts.append("modulator as synthesised cells")
+    if "ddpm_mod_routed" in used:
+        parts.append("modulator as its routed netlist")
     if not parts:
         raise ValueError(f"{folder}: the deck instantiates none of the monitor's blocks")
     return ", ".join(parts)
@@ -535,6 +537,7 @@ def gather(run, substitutes, waves, noise):
     figures["to_fine"] = by_corner(lines, "modechange_to_fine", tofast=0)
     figures["hold_fine"] = by_corner(lines, "modechange_hold_fine")
     figures["fine_hold"] = {phase: by_corner(lines, "powerup_fine_hold", phase=phase) for phase in (0, 0.37, 0.71)}
+    figures["clockstop"] = {stop: by_corner(lines, "clockstop_delay", stop=stop) for stop in (0, 1, 2)}
 
     # offset: the judged sigma, and the samples behind it from each run's log
     figures["offset_sigma"], figures["offset_samples"] = {}, {}
@@ -576,6 +579,7 @@ def gather(run, substitutes, waves, noise):
         "trip": ("trip", "tt_code_22"), "flag_delay": ("step", "tt"), "powerup": ("powerup", "tt"),
         "offset": ("offset", "tt_vcm_0.6_sample_1"), "trip_fine": ("trip_fine", "tt_code_176"),
         "tau_fast": ("filter_tau", "tt"), "kick": ("kick", "tt"), "modechange": ("modechange", "tt_tofast_1"),
+        "clockstop": ("clockstop", "tt_stop_0"),
         "modechange_hold": ("modechange_hold", "tt"), "powerup_fine": ("powerup_fine", "tt_phase_0"),
         "power": ("power", "tt"),
     }
@@ -745,8 +749,9 @@ def document(figures, plot_names):
         "takes over at that strobe and `ready` waits five more fine periods (80 µs), so BO_N never shows a "
         "decision taken before the filter settled.",
         "",
-        "MODE and CODE are asynchronous to CLK. Each passes a two-stage synchroniser, and a new value is loaded "
-        "at the wrap of the counter only when two successive samples agree. A value that is stable three clocks "
+        "MODE and CODE are asynchronous to CLK. Each passes a three-stage synchroniser that is clocked only in "
+        "the last four clocks of a period and in reset, and a new value is loaded at the wrap of the counter only "
+        "when the samples taken three and two clocks before it agree. A value that is stable three clocks "
         "before a wrap takes effect at that wrap and a later write at the next, and a write that lands on a "
         "clock edge never loads a mix of old and new bits. A MODE change takes effect at the end of a period "
         "and opens a settling window of 16 fast or 5 fine periods, during which BO_N can assert at any decision "
@@ -763,11 +768,16 @@ def document(figures, plot_names):
                  "fast mode", f["to_fast"], "µs", netlist["modechange"]),
             row3("Flag delay after a change to fine mode", "CODE 176, as above; BO_N asserts at the first fine "
                  "decision", f["to_fine"], "µs", netlist["modechange"]),
+            row3("Watchdog timeout", "fast mode, code 22: CLK stopped low, high, or high with the strobe high, "
+                 "to BO_N low; the worst of the three", {c: max(f["clockstop"][stop][c] for stop in f["clockstop"])
+                                                          for c in CORNERS}, "µs", netlist["clockstop"]),
         ]),
         "",
         "If CLK stops after `ready`, with the strobe held high or low, a clock-free watchdog in the latch asserts "
-        "BO_N once no strobe edge has come for its timeout, which is longer than a fine period at every corner "
-        "and held under 130 µs by the project row clockstop_delay.",
+        "BO_N once no rising strobe edge has come for its timeout. Each strobe edge refills a MIM capacitor "
+        "through a short pulse, a current mirrored from the preamplifier's bias resistor drains it, and an "
+        "inverter on it gives the fourth input of the output gate. The timeout is longer than a fine period at "
+        "every corner.",
         "",
         "## Electrical characteristics",
         "",
@@ -810,12 +820,14 @@ def document(figures, plot_names):
         ]),
         "",
         "The trip points lie on the 4 mV grid of the ramp between two fast decisions, so each fast trip figure "
-        "carries up to −4 mV of that step. The logic's power is that of the synthesised modulator cells over a "
-        "fine period of the power-on hold, without a clock tree or routing.",
+        "carries up to −4 mV of that step. The logic's power is that of the modulator's routed netlist from the "
+        "kit's OpenROAD flow, with its clock tree and each net's extracted wire capacitance, over a fine period "
+        "of the power-on hold.",
         "",
         "## Power-up",
         "",
-        "BO_N is the output of an AND gate on VDD of the latch's decision, `ready` and POR_N, built to work from "
+        "BO_N is the output of an AND gate on VDD of the latch's decision, `ready`, POR_N and the watchdog's "
+        "output, built to work from "
         "VDD = 0.9 V. With VDD ramping from 0 V at 81 mV/µs (1.62 V in 20 µs) to its value at the corner, POR_N "
         "released at VDD = 1.5 V and VMON held 100 mV below the code-22 fast threshold, BO_N stays low from "
         "VDD = 0.9 V to 120 µs.",
@@ -895,7 +907,9 @@ def document(figures, plot_names):
         "output noise integrated from 10 kHz to 10 GHz, divided by the low-frequency gain "
         f"({fmt(f['noise'][0.6]['gain'])} at 0.6 V). It leaves out the latch's own noise and the sampled noise "
         "of the hold capacitor on vdiv and of the filter capacitor.",
-        "- The logic's power counts the synthesised cells without a clock tree or wiring.",
+        "- The logic's power is simulated over a fine period of the power-on hold, when the modulator counts and "
+        "sends the fine stream as after `ready` and its hold counter also runs, so it bounds the power after "
+        "`ready` from above.",
     ]
     missing = [name for name in ("trip_error.png", "step.png", "offset_histogram.png", "inl_fine.png", "powerup.png")
                if name not in plot_names]

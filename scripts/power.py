@@ -41,13 +41,17 @@ def kit_cells_used(kit_text, *netlists):
     return "".join(blocks[name] + "\n" for name in names)
 
 
-def simulate(folder, deck):
-    result = subprocess.run(["ngspice", "-b", deck], cwd=folder, capture_output=True, text=True)
-    log = result.stdout + result.stderr
-    (folder / (Path(deck).stem + ".log")).write_text(log)
-    if result.returncode != 0 or re.search(r"^Error", log, re.M):
-        raise SystemExit(f"power: ngspice failed on {deck}; see {folder}")
-    return log
+def simulate(folder, decks):
+    """The decks at once, one ngspice each; the log of each, or exit if any failed."""
+    runs = {deck: subprocess.Popen(["ngspice", "-b", deck], cwd=folder, stdout=subprocess.PIPE,
+                                   stderr=subprocess.STDOUT, text=True) for deck in decks}
+    logs = {deck: run.communicate()[0] for deck, run in runs.items()}
+    for deck, log in logs.items():
+        (folder / (Path(deck).stem + ".log")).write_text(log)
+    for deck, run in runs.items():
+        if run.returncode != 0 or re.search(r"^Error", logs[deck], re.M):
+            raise SystemExit(f"power: ngspice failed on {deck}; see {folder}")
+    return logs
 
 
 def main():
@@ -72,9 +76,9 @@ def main():
         raise SystemExit(str(error)) from None
     (folder / "sc_hd.spice").write_text(f"* cells of {KIT_CELLS} that the routed netlist and the deck use\n" + used)
 
-    analog_log = simulate(folder, "power_analog.sp")
+    logs = simulate(folder, ["power_analog.sp", "power_logic.sp"])
+    analog_log, logic_log = logs["power_analog.sp"], logs["power_logic.sp"]
     parts = [log_figure(analog_log, name) for name in ("analog_uw", "analog_vdd_uw", "vmon_uw", "vref_uw")]
-    logic_log = simulate(folder, "power_logic.sp")
     logic = log_figure(logic_log, "logic_uw")
     slots = log_figure(logic_log, "stream_slots")
     # code 128 in fine mode: 128 high slots in a fine period, less a little for the edges

@@ -26,7 +26,8 @@ cbo bo_n 0 50f
 .options trtol=1
 .control
 set num_threads=1
-tran 5n 258u
+* steps up to 50 ns between strobes: each strobe edge is a breakpoint and trtol=1 follows the regeneration
+tran 5n 258u 0 50n
 * crossing from the share of 1 decisions on each ramp, which also averages any chatter
 meas tran shareup avg v(dec) from=2u to=130u
 meas tran sharedown avg v(dec) from=130u to=258u

@@ -108,8 +108,8 @@ monitor; project rows are its own, beyond the specification's.
      - Moderate
      - The synchroniser is clocked only near the wrap (see S3); the logic part of the
        power bench runs the flow's routed netlist with its clock tree (twelve clkbuf_4)
-       and each net's extracted capacitance: logic 32.5 µW (20.9 as cells alone),
-       power_fine 56.0 µW at tt (scripts/power.py on the netlists of commit 6e6dae4).
+       and each net's extracted capacitance: logic 32.4 µW (20.9 as cells alone),
+       power_fine 56.0 µW at tt (sign-off run of commit 307b5e3).
      - power bench, row power_fine (routed logic); flow bench, rows flow_violations,
        flow_setup_slack and flow_hold_slack
    * - R12

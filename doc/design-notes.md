@@ -107,4 +107,4 @@ The logic part of the power bench ran the synthesised cells alone, with no clock
 With the routed netlist the power bench took 32 minutes at tt on commit 6e6dae4 (1.6 for the analog run, 30.5 for the logic), against 13 for the cells alone, within its 40 minutes but with little room. Over 0.3 µs of the reset phase the logic run took 609 timepoints, 140 of them rejected, against 261 and 3 with no wire capacitance: the lumped capacitors of 1 fF and more (126 of 276 nets, the clock nets among them) set the step through the truncation error of their charge, and those under 1 fF cost nothing. Looser settings move the figure over that window (default 37.6 µW; reltol = 1e-4 35.4; chgtol = 1e-13 40.9, with 270 timepoints; Gear 34.7; trapezoidal damping xmu = 0.2 38.4 and no faster), so none was taken and the deck keeps the default tolerances.
 
 ## CI time: the power bench behind the offset samples
-The first `.ci/run` with the routed logic in the power bench took 47 minutes of wall time (commit dd2492b), over the 45 that CI may take. signoff hands out the benches in the order of the locked rows, so the power bench, the longest single job (about 24 minutes of routed logic), started only after the 100 offset samples had been handed out, twelve minutes in. Three changes shorten it, none of which moves a figure that was checked: the power bench runs its analog and logic simulations at once; it parses only the kit cells that the routed netlist uses; and the offset bench lets ngspice take steps of up to 50 ns between strobes instead of 5 ns, since each strobe edge is a breakpoint and the tight truncation tolerance (trtol = 1) follows the latch's regeneration. Eight offset samples at 0.6 V gave the same offsets to 1 µV with the longer step, in 21 s a sample instead of 46 (signoff sim with 8 samples, on commit dd2492b's decks, both at once on 8 cores). Looser solver settings for the routed logic were tried over a 4 µs window and rejected: trtol = 20 ran 30 % faster but counted 36.2 stream slots where 32 were sent and read 3.5 % more power, and neither Gear integration nor the sparse solver without KLU was faster.
+The first `.ci/run` with the routed logic in the power bench took 47 minutes of wall time (commit dd2492b), over the 45 that CI may take. signoff hands out the benches in the order of the locked rows, so the power bench, the longest single job (about 24 minutes of routed logic), started only after the 100 offset samples had been handed out, twelve minutes in. Three changes shorten it, none of which moves a figure that was checked: the power bench runs its analog and logic simulations at once; it parses only the kit cells that the routed netlist uses; and the offset bench lets ngspice take steps of up to 50 ns between strobes instead of 5 ns, since each strobe edge is a breakpoint and the tight truncation tolerance (trtol = 1) follows the latch's regeneration. Eight offset samples at 0.6 V gave the same offsets to 1 µV with the longer step, in 21 s a sample instead of 46 (signoff sim with 8 samples, on commit dd2492b's decks, both at once on 8 cores). Looser solver settings for the routed logic were tried over a 4 µs window and rejected: trtol = 20 ran 30 % faster but counted 36.2 stream slots where 32 were sent and read 3.5 % more power, and neither Gear integration nor the sparse solver without KLU was faster. The next `.ci/run` (commit 307b5e3) took 37.7 minutes, with the power bench starting six minutes in and running 24.5; it gave the same power, 55.99 µW, to the last printed digit. CI still misses its 30-minute aim, because the routed logic alone takes about 24 minutes of one core.

@@ -13,7 +13,7 @@ import sys
 from datetime import datetime, timezone
 from pathlib import Path
 
-from figures import log_figure, mean_sigma
+from figures import log_figure, mean_sigma, meas_figure
 
 CORNERS = ["tt", "ss_cold", "ff_hot"]
 FAST_CODES = [16, 22, 29]
@@ -24,7 +24,6 @@ DOC = Path("doc")
 LAYOUT_PNG = DOC / "core_layout.png"
 
 WHERE = re.compile(r"^(\w+)((?: [a-z_]+=[-+0-9.eE]+)*)(?: sample (\d+))?(?:, sigma of (\d+) samples)?$")
-MEAS = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*)\s+=\s+(\S+)")
 SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 NUMBER = re.compile(r"(?<![A-Za-z_])(\d+(?:\.\d*)?(?:[eE][-+]?\d+)?)(meg|[tgkmunpf])?(?![A-Za-z_0-9])", re.IGNORECASE)
 
@@ -33,38 +32,25 @@ NUMBER = re.compile(r"(?<![A-Za-z_])(\d+(?:\.\d*)?(?:[eE][-+]?\d+)?)(meg|[tgkmun
 
 def read_values(path):
     """Lines of a sign-off spec/values.csv as dicts, with the corner, settings, sample and statistic split out."""
-    path = Path(path)
-    if not path.is_file():
-        raise ValueError(f"missing {path}")
-    with open(path, newline="") as handle:
-        reader = csv.reader(handle)
-        header = next(reader, None)
-        if header != ["row", "where", "value", "unit", "netlist"]:
-            raise ValueError(f"{path}: unexpected header {header}")
-        lines = []
-        for number, fields in enumerate(reader, start=2):
-            if len(fields) != 5:
-                raise ValueError(f"{path} line {number}: {len(fields)} fields, expected 5")
-            row, where, text, unit, netlist = fields
-            match = WHERE.match(where)
-            if not match or match.group(1) not in CORNERS:
-                raise ValueError(f"{path} line {number}: unreadable place {where!r}")
-            try:
-                value = float(text)
-            except ValueError:
-                raise ValueError(f"{path} line {number}: {row} has no number ({text!r})") from None
-            if not math.isfinite(value):
-                raise ValueError(f"{path} line {number}: {row} is not finite ({text!r})")
-            settings = dict(item.split("=") for item in match.group(2).split())
-            lines.append({
-                "row": row, "corner": match.group(1), "at": {key: float(val) for key, val in settings.items()},
-                "sample": int(match.group(3)) if match.group(3) else None,
-                "statistic": "sigma" if match.group(4) else None,
-                "count": int(match.group(4)) if match.group(4) else None,
-                "value": value, "unit": unit, "netlist": netlist,
-            })
-    if not lines:
-        raise ValueError(f"{path}: no values")
+    lines = []
+    for number, (row, where, text, unit, netlist) in read_csv(path, ["row", "where", "value", "unit", "netlist"]):
+        match = WHERE.match(where)
+        if not match or match.group(1) not in CORNERS:
+            raise ValueError(f"{path} line {number}: unreadable place {where!r}")
+        try:
+            value = float(text)
+        except ValueError:
+            raise ValueError(f"{path} line {number}: {row} has no number ({text!r})") from None
+        if not math.isfinite(value):
+            raise ValueError(f"{path} line {number}: {row} is not finite ({text!r})")
+        settings = dict(item.split("=") for item in match.group(2).split())
+        lines.append({
+            "row": row, "corner": match.group(1), "at": {key: float(val) for key, val in settings.items()},
+            "sample": int(match.group(3)) if match.group(3) else None,
+            "statistic": "sigma" if match.group(4) else None,
+            "count": int(match.group(4)) if match.group(4) else None,
+            "value": value, "unit": unit, "netlist": netlist,
+        })
     return lines
 
 
@@ -129,17 +115,6 @@ def read_text(path):
     if not path.is_file():
         raise ValueError(f"missing {path}")
     return path.read_text(errors="replace")
-
-
-def meas_figure(log, name):
-    """A .meas result ('name = value', padded) from an ngspice log; exactly one must be there."""
-    found = [match.group(2) for match in map(MEAS.match, log.splitlines()) if match and match.group(1) == name]
-    if len(found) != 1:
-        raise ValueError(f"{len(found)} values of {name} in the log")
-    value = float(found[0])
-    if not math.isfinite(value):
-        raise ValueError(f"{name} is not a number: {found[0]}")
-    return value
 
 
 def spice_number(text):

@@ -4,6 +4,7 @@ import math
 import re
 
 FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = (\S+)$")
+MEAS = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*)\s+=\s+(\S+)")
 
 
 def bench_line(output, bench):
@@ -38,15 +39,20 @@ def netlist_kind(output, cell="core"):
     raise ValueError("signoff sim did not say which netlist it simulated")
 
 
-def log_figure(log, name):
+def log_figure(log, name, pattern=FIGURE):
     """The value echoed as 'name = value' in an ngspice log; exactly one must be there."""
-    found = [m.group(2) for m in map(FIGURE.match, log.splitlines()) if m and m.group(1) == name]
+    found = [m.group(2) for m in map(pattern.match, log.splitlines()) if m and m.group(1) == name]
     if len(found) != 1:
         raise ValueError(f"{len(found)} values of {name} in the log")
     value = float(found[0])
     if not math.isfinite(value):
         raise ValueError(f"{name} is not a number: {found[0]}")
     return value
+
+
+def meas_figure(log, name):
+    """A .meas result ('name = value', padded) from an ngspice log; exactly one must be there."""
+    return log_figure(log, name, MEAS)
 
 
 def mean_sigma(values):

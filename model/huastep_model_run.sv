@@ -26,18 +26,30 @@ module huastep_model_run;
   // 16 MHz
   always #31.25 clk = ~clk;
 
-  // vmon as the trip bench drives it: held until t_anchor, then falling at slope (V/s)
+  // vmon as the trip bench drives it: held until t_anchor, then falling at slope (V/s); from t_turn
+  // up at 2 mV/us to v_top, then down at slow_slope through the bracket of the first fall
   real vmon_held = 3.0;
   real t_anchor = 1e9;
   real slope = 0.0;
+  real t_turn = 1e12;
+  real v_start = 0.0;
+  real v_top = 0.0;
+  real slow_slope = 0.0;
   function automatic real vmon_at(input real t);
-    return t < t_anchor ? vmon_held : vmon_held - slope * (t - t_anchor) * 1e-9;
+    real up, down;
+    if (t < t_anchor)
+      return vmon_held;
+    if (t < t_turn)
+      return vmon_held - slope * (t - t_anchor) * 1e-9;
+    up = v_start + 2000.0 * (t - t_turn) * 1e-9;
+    down = v_top - slow_slope * (t - t_turn - (v_top - v_start) / 2000.0 * 1e9) * 1e-9;
+    return up < down ? up : down;
   endfunction
   always #10 vmon = vmon_at($realtime);
 
   // vdac (V) at each strobe's rise; the comparator's margin (input-referred) at this strobe and the last
   real vdac_strobed;
-  real margin, margin_last, vmon_strobed, vmon_strobed_last;
+  real margin, margin_last, vmon_strobed, vmon_strobed_last, t_strobed, t_strobed_last;
   event strobed;
   always @(posedge strobe) begin
     #0;
@@ -46,6 +58,8 @@ module huastep_model_run;
     vmon_strobed_last = vmon_strobed;
     margin = dut.vpre / dut.gain(dut.vdac) - dut.offset(dut.vdac);
     vmon_strobed = vmon_at($realtime);
+    t_strobed_last = t_strobed;
+    t_strobed = $realtime;
     -> strobed;
   end
 
@@ -109,12 +123,26 @@ module huastep_model_run;
         end
       end
       @(negedge bo_n);
-      trip = vmon_at($realtime);
-      $display("trip_mv = %.4f", 1000.0 * trip);
-      $display("err_mv = %.4f", 1000.0 * (trip - threshold));
+      $display("coarse_err_mv = %.4f", 1000.0 * (vmon_strobed - threshold));
       // off the ramp's 4 mV grid: vmon where the margin of the last two strobes crosses zero
       trip = vmon_strobed_last + (vmon_strobed - vmon_strobed_last) * margin_last / (margin_last - margin);
       $display("exact_err_mv = %.4f", 1000.0 * (trip - threshold));
+      // second pass as the transistor bench: back up 3 mV past the last high decision, then
+      // 0.25 mV/us, and the trip between the slow ramp's last high and first low decisions
+      v_start = vmon_at($realtime);
+      v_top = vmon_strobed_last + 0.003;
+      slow_slope = 250.0;
+      t_turn = $realtime;
+      @(posedge bo_n);
+      @(negedge bo_n);
+      if (t_strobed_last < t_turn + (v_top - v_start) / 2000.0 * 1e9) begin
+        $display("no_trip: the slow ramp tripped at its first decision, above the bracket");
+        $finish;
+      end
+      trip = (vmon_strobed + vmon_strobed_last) / 2.0;
+      $display("bracket_mv = %.4f", 1000.0 * (vmon_strobed_last - vmon_strobed));
+      $display("trip_mv = %.4f", 1000.0 * trip);
+      $display("err_mv = %.4f", 1000.0 * (trip - threshold));
     end else begin
       $fatal(1, "model run: unknown run %s", run);
     end

@@ -178,21 +178,18 @@ def simulate_trip(folder, deck):
 def trip_error(log):
     """err_mv of a transistor trip run, or None where the run ended and the monitor gave no trip point.
 
-    The trip bench prints a reason ('trip: ...') when BO_N was not high before the ramp, and its
-    measures fail when BO_N never falls; a run that did not finish, or failed otherwise, is an error.
+    The trip bench stops its run at the events it waits for, prints err_mv when both passes found
+    their fall, and a reason ('trip: ...') where the monitor gave none (BO_N not high before the
+    ramp, no fall); a run with an ngspice error, or with neither line, failed.
     """
-    if not re.search(r"^No\. of Data Rows", log, re.M):
-        raise BenchError("the transistor trip run did not finish")
     errors = re.findall(r"^Error: (.*)$", log, re.M)
-    if re.search(r"^trip: ", log, re.M) and not errors:
-        return None
     if errors:
-        expected = ("measure  tfall  when(WHEN) : out of interval", "measure  vtrip  find(FIND)",
-                    'RHS "1000*(vtrip - threshold)" invalid')
-        if all(error.startswith(expected) for error in errors) and "err_mv" not in log:
-            return None
         raise BenchError(f"the transistor trip run failed: {errors[0]}")
-    return log_figure(log, "err_mv")
+    if re.search(r"^err_mv = ", log, re.M):
+        return log_figure(log, "err_mv")
+    if re.search(r"^trip: ", log, re.M):
+        return None
+    raise BenchError("the transistor trip run ended with neither a trip point nor a reason")
 
 
 def run_binary(binary, args, folder, name):

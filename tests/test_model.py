@@ -150,7 +150,7 @@ class Records(unittest.TestCase):
 
 class TripLogs(unittest.TestCase):
     def test_trip_point(self):
-        self.assertEqual(trip_error((CASES / "trip_log_tt_16.log").read_text()), -0.212)
+        self.assertEqual(trip_error((CASES / "trip_log_tt_16.log").read_text()), 3.412)
 
     def test_no_trip_point(self):
         self.assertIsNone(trip_error((CASES / "trip_log_no_trip.log").read_text()))
@@ -158,11 +158,13 @@ class TripLogs(unittest.TestCase):
     def test_unfinished_or_failed_run_fails(self):
         text = (CASES / "trip_log_tt_16.log").read_text()
         with self.assertRaises(BenchError):
-            trip_error(text.replace("No. of Data Rows", "No data"))
+            trip_error(text.replace("err_mv = 3.412", "first pass only"))
         with self.assertRaises(BenchError):
             trip_error(text + "Error: unknown subckt: huastep\n")
+        with self.assertRaises(BenchError):
+            trip_error((CASES / "trip_log_no_trip.log").read_text() + "Error: measure  tlow  when(WHEN) : out of interval\n")
         with self.assertRaises(ValueError):
-            trip_error(text.replace("err_mv = -0.212", "err_mv = "))
+            trip_error(text.replace("err_mv = 3.412", "err_mv = "))
 
 
 if __name__ == "__main__":

@@ -1,11 +1,13 @@
 * whole-monitor fixture: reference, clock, modulator through d_cosim, analog core
-* the deck gives vdd, vref_ideal, vmon, por (the power-on reset) and modex (the mode pin) and the param codeword
+* the deck gives vdd, vref_ideal, vmon, por (the power-on reset) and modex (the mode pin) and the param codeword;
+* lost, the core's clock-loss flag, goes to the modulator
 
 * bench reference behind its source impedance
 rzref vref_ideal vref {zref}
 
-* 16 MHz clock with 1 ns edges
-vclk clk 0 pulse(0 {vdd} 0 1n 1n 30.25n 62.5n)
+* 16 MHz clock with 1 ns edges; restart.sp stops vclk and restarts the clock with vrestart
+vclk clk clkrestart pulse(0 {vdd} 0 1n 1n 30.25n 62.5n)
+vrestart clkrestart 0 pulse(0 0 0 1n 1n 30.25n 62.5n)
 
 * power-on reset through 1 kohm
 rpor por por_n 1k
@@ -30,9 +32,9 @@ rcode1 codex1 code1 1k
 rcode0 codex0 code0 1k
 
 * modulator: rtl/ddpm_mod.sv through d_cosim
-abits [clk por_n mode code7 code6 code5 code4 code3 code2 code1 code0 dec] [d_clk d_por_n d_mode d_code7 d_code6 d_code5 d_code4 d_code3 d_code2 d_code1 d_code0 d_dec] logic_in
+abits [clk por_n mode code7 code6 code5 code4 code3 code2 code1 code0 dec lost] [d_clk d_por_n d_mode d_code7 d_code6 d_code5 d_code4 d_code3 d_code2 d_code1 d_code0 d_dec d_lost] logic_in
 .model logic_in adc_bridge in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=0.1n fall_delay=0.1n
-amod [d_clk d_por_n d_mode d_code7 d_code6 d_code5 d_code4 d_code3 d_code2 d_code1 d_code0 d_dec] [d_ready d_fast d_strobe d_stream] modulator
+amod [d_clk d_por_n d_mode d_code7 d_code6 d_code5 d_code4 d_code3 d_code2 d_code1 d_code0 d_dec d_lost] [d_ready d_fast d_strobe d_stream] modulator
 .model modulator d_cosim simulation="$ROOT/build/cosim/ddpm_cosim.so" delay=0.1n
 alevels [d_ready d_fast d_strobe d_stream] [ready_cell fast_cell strobe_cell stream_cell] logic_out
 .model logic_out dac_bridge out_low=0 out_high={vdd} t_rise=0.1n t_fall=0.1n

@@ -33,7 +33,8 @@ vcode2 code2 0 0
 vcode1 code1 0 0
 vcode0 code0 0 0
 
-xmod clk por_n mode code0 code1 code2 code3 code4 code5 code6 code7 dec stream strobe fast ready vddd 0 ddpm_mod_routed
+* lost, the core's clock-loss flag, stays clear
+xmod clk por_n mode code0 code1 code2 code3 code4 code5 code6 code7 dec 0 stream strobe fast ready vddd 0 ddpm_mod_routed
 * the core's input stages and wiring, as the flow's set_load
 cstream stream 0 24f
 cstrobe strobe 0 22f

@@ -10,12 +10,14 @@ set_driving_cell -lib_cell sky130_fd_sc_hd__clkbuf_4 -pin X [get_ports clk]
 set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 
-# por_n, mode and code come from outside the ip, asynchronous to clk
-set async_inputs [get_ports {por_n mode code[*]}]
+# por_n, mode and code come from outside the ip, and lost from the core's clock-loss
+# detector, all asynchronous to clk
+set async_inputs [get_ports {por_n mode code[*] lost}]
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X $async_inputs
 # mode and code enter only the synchroniser's first stage; por_n is the
 # asynchronous reset, and its release is safe at any edge (running holds
-# the counter for a clock). half a period bounds each, with no hold check
+# the counter for a clock); lost sets its catching register at once and is
+# sampled again a clock later. half a period bounds each, with no hold check
 set_input_delay 0 -clock clk $async_inputs
 set_max_delay 31.25 -ignore_clock_latency -from $async_inputs
 set_false_path -hold -from $async_inputs

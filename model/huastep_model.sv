@@ -49,6 +49,7 @@ module huastep_model (
     .mode   (mode),
     .code   (code),
     .dec    (dec),
+    .lost   (1'b0),
     .stream (stream),
     .strobe (strobe),
     .fast   (fast),

@@ -4,6 +4,7 @@ module ddpm_mod (
   input  logic       mode,
   input  logic [7:0] code,
   input  logic       dec,
+  input  logic       lost,
   output logic       stream,
   output logic       strobe,
   output logic       fast,
@@ -33,6 +34,8 @@ module ddpm_mod (
   logic [8:0] sync2;
   logic [8:0] sync3;
   logic       accept;
+  logic       lost_caught;
+  logic       restart;
 
   // input synchroniser, clocked only in the last four clocks of a period and in reset
   assign sync_en = !running || (&count[4:2] && (period_mode || &count[7:5]));
@@ -66,6 +69,20 @@ module ddpm_mod (
     else
       word_next = clamped;
   end
+
+  // clock-loss flag from the core, set while the clock stood still; caught without a clock
+  // edge because the core may clear it within a clock of the restart when ready is already low
+  always_ff @(posedge clk or posedge lost)
+    if (lost)
+      lost_caught <= 1'b1;
+    else
+      lost_caught <= 1'b0;
+
+  always_ff @(posedge clk or negedge por_n)
+    if (!por_n)
+      restart <= 1'b0;
+    else
+      restart <= lost_caught;
 
   // period counter
   always_comb begin
@@ -108,6 +125,9 @@ module ddpm_mod (
     if (!por_n) begin
       hold       <= 1'b1;
       hold_count <= 9'd0;
+    end else if (restart) begin
+      hold       <= 1'b1;
+      hold_count <= 9'd0;
     end else if (hold && running) begin
       hold_count <= hold_count + 9'd1;
       if (hold_count == 9'd511)
@@ -138,6 +158,11 @@ module ddpm_mod (
   // ready sequence at the end of the strobe
   always_ff @(negedge clk or negedge por_n) begin
     if (!por_n) begin
+      ready        <= 1'b0;
+      armed        <= 1'b0;
+      window       <= 1'b0;
+      periods_left <= 4'd5;
+    end else if (restart) begin
       ready        <= 1'b0;
       armed        <= 1'b0;
       window       <= 1'b0;

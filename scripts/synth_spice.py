@@ -5,7 +5,7 @@ import re
 import sys
 
 PORTS = (["clk", "por_n", "mode"] + [f"code{i}" for i in range(8)]
-         + ["dec", "stream", "strobe", "fast", "ready"])
+         + ["dec", "lost", "stream", "strobe", "fast", "ready"])
 SUPPLY = {"VPWR": "vdd", "VPB": "vdd", "VGND": "vss", "VNB": "vss"}
 
 

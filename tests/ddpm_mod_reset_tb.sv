@@ -11,6 +11,7 @@ module ddpm_mod_reset_tb;
   logic       mode = 1'b1;
   logic [7:0] code = 8'd176;
   logic       dec = 1'b1;
+  logic       lost = 1'b0;
   logic       stream;
   logic       strobe;
   logic       fast;

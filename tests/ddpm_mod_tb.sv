@@ -12,6 +12,7 @@ module ddpm_mod_tb;
   logic       mode = 1'b0;
   logic [7:0] code = 8'd176;
   logic       dec = 1'b1;
+  logic       lost = 1'b0;
   logic       stream;
   logic       strobe;
   logic       fast;
@@ -21,7 +22,9 @@ module ddpm_mod_tb;
 
   logic done = 1'b0;
 
-  initial while (!done) #(HALF) clk = ~clk;
+  logic clock_stopped = 1'b0;
+
+  initial while (!done) #(HALF) if (!clock_stopped) clk = ~clk;
 
   int failures = 0;
 
@@ -93,7 +96,9 @@ module ddpm_mod_tb;
     changed = $realtime;
     if (por_n === 1'b1 && changed > 0) begin
       #0.001;
-      if (!(last_fall == changed && strobe_before_fall === 1'b1 && strobe === 1'b0))
+      // a clock-loss restart drops ready at once
+      if (!(last_fall == changed && strobe_before_fall === 1'b1 && strobe === 1'b0)
+          && !(ready === 1'b0 && dut.restart === 1'b1))
         fail("ready changed away from the end of a strobe");
     end
   end
@@ -425,6 +430,80 @@ module ddpm_mod_tb;
 
   int skewed_writes = 0;
 
+  // the clock stops after an edge that leaves it at level, for gap ns; the core's flag rises
+  // 300 ns into the gap and falls once ready is low and the clock runs, as the core clears it
+  task automatic clock_gap(logic in_mode, logic level, real gap, logic during_hold);
+    int clocks;
+    int limit;
+    string what;
+    what = $sformatf("clock stopped %s for %0.0f ns in %s mode%s", level ? "high" : "low", gap,
+                     in_mode ? "fast" : "fine", during_hold ? " during the hold" : "");
+    mode = in_mode;
+    dec = 1'b1;
+    if (!during_hold) begin
+      wait_strobes(3);
+      if (ready !== 1'b1)
+        fail($sformatf("%s: ready not high before the stop", what));
+    end else begin
+      // a flag with the clock running starts the hold; the gap comes 100 clocks into it
+      wait_strobes(3);
+      lost = 1'b1;
+      wait_clocks(3);
+      lost = 1'b0;
+      wait_clocks(100);
+      if (ready !== 1'b0 || dut.hold !== 1'b1)
+        fail($sformatf("%s: not in the hold before the stop", what));
+    end
+    if (level)
+      @(posedge clk);
+    else
+      @(negedge clk);
+    clock_stopped = 1'b1;
+    #300;
+    lost = 1'b1;
+    /* verilator lint_off ZERODLY */
+    #(gap - 300.0);
+    /* verilator lint_on ZERODLY */
+    if (ready === 1'b0 && !during_hold)
+      fail($sformatf("%s: ready fell with no clock", what));
+    clock_stopped = 1'b0;
+    if (during_hold) begin
+      // ready is low already: the flag clears 10 ns into the first clock phase after the
+      // restart, before any rising edge where the clock stood high
+      @(clk);
+      #10;
+      lost = 1'b0;
+    end else begin
+      clocks = 0;
+      while (ready !== 1'b0 && clocks < 4) begin
+        @(negedge clk);
+        #1;
+        clocks++;
+      end
+      if (ready !== 1'b0)
+        fail($sformatf("%s: ready still high %0d clocks after the restart", what, clocks));
+      #5;
+      lost = 1'b0;
+    end
+    // the hold and the ready sequence again, counted from the restart
+    clocks = 0;
+    limit = 512 + (in_mode ? 64 : 256 * 8);
+    while (ready !== 1'b1 && clocks < limit) begin
+      @(negedge clk);
+      #1;
+      clocks++;
+      if (clocks == 500 && dut.hold !== 1'b1)
+        fail($sformatf("%s: the hold did not rerun", what));
+    end
+    if (ready !== 1'b1)
+      fail($sformatf("%s: ready not back %0d clocks after the restart", what, clocks));
+    else if (clocks < 512)
+      fail($sformatf("%s: ready back %0d clocks after the restart, inside a full hold", what, clocks));
+    clock_gaps++;
+  endtask
+
+  int clock_gaps = 0;
+
   initial begin
     int length;
     int ones;
@@ -526,6 +605,17 @@ module ddpm_mod_tb;
     code = 8'd176;
     wait_strobes(2);
 
+    // clock gaps: the core's clock-loss flag reruns the hold and the ready sequence
+    code = 8'd176;
+    clock_gap(1'b1, 1'b0, 1000.0, 1'b0);
+    clock_gap(1'b1, 1'b1, 10000.0, 1'b0);
+    clock_gap(1'b0, 1'b0, 150000.0, 1'b0);
+    clock_gap(1'b0, 1'b1, 1000.0, 1'b0);
+    clock_gap(1'b1, 1'b1, 1000.0, 1'b1);
+    clock_gap(1'b0, 1'b0, 1000.0, 1'b1);
+    mode = 1'b0;
+    wait_strobes(8);
+
     // reset in the middle of a period
     mode = 1'b1;
     wait_clocks(7);
@@ -542,7 +632,8 @@ module ddpm_mod_tb;
       for (int c = 0; c < 256; c++)
         if (!covered[m][c])
           fail($sformatf("%s CODE %0d never checked", m == 1 ? "fast" : "fine", c));
-    $display("periods checked: fine %0d, fast %0d; skewed writes %0d", periods_checked[0], periods_checked[1], skewed_writes);
+    $display("periods checked: fine %0d, fast %0d; skewed writes %0d; clock gaps %0d",
+             periods_checked[0], periods_checked[1], skewed_writes, clock_gaps);
     $display("failures = %0d", failures);
     done = 1'b1;
   end

@@ -2,6 +2,7 @@ module ddpm_mod (clk,
     code,
     dec,
     fast,
+    lost,
     mode,
     por_n,
     ready,
@@ -11,6 +12,7 @@ module ddpm_mod (clk,
  input [7:0] code;
  input dec;
  output fast;
+ input lost;
  input mode;
  input por_n;
  output ready;

@@ -8,11 +8,11 @@ rzref vref_ideal vref {zref}
 * fine mode, stream low: vdac ramps 0.6 to 1.1 V and back in 4 us, then vdiv does
 vdacsrc vdac 0 pwl(0 0.6 2u 1.1 4u 0.6 4.5u 0.85)
 vdivsrc vdiv 0 pwl(0 0.85 4.5u 0.85 5u 0.6 7u 1.1 9u 0.6)
-xcore vdiv vref 0 0 0 vdd vdd bo_n dec vdac vdd 0 core
+xcore vdiv vref 0 0 0 vdd vdd bo_n dec vdac 0 lost vdd 0 core
 * a second core, fast mode, vdac free: stream steps high at 0.1 us
 vstep stepx 0 pwl(0 0 100n 0 100.1n {vdd})
 rstep stepx stream2 1k
-xcore2 vdiv2 vref stream2 vdd 0 vdd vdd bo_n2 dec2 vdac2 vdd 0 core
+xcore2 vdiv2 vref stream2 vdd 0 vdd vdd bo_n2 dec2 vdac2 0 lost2 vdd 0 core
 vdiv2src vdiv2 0 0.85
 
 .options reltol=1e-5

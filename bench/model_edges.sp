@@ -18,10 +18,10 @@ vlf vlf 0 0.6
 vsf vsf 0 0.6
 vln vln 0 0.6
 vsn vsn 0 0.6
-xlf 0 vref slf vdd 0 vdd vdd bo1 dec1 vlf vdd 0 core
-xsf 0 vref ssf vdd 0 vdd vdd bo2 dec2 vsf vdd 0 core
-xln 0 vref sln 0 0 vdd vdd bo3 dec3 vln vdd 0 core
-xsn 0 vref ssn 0 0 vdd vdd bo4 dec4 vsn vdd 0 core
+xlf 0 vref slf vdd 0 vdd vdd bo1 dec1 vlf 0 lost1 vdd 0 core
+xsf 0 vref ssf vdd 0 vdd vdd bo2 dec2 vsf 0 lost2 vdd 0 core
+xln 0 vref sln 0 0 vdd vdd bo3 dec3 vln 0 lost3 vdd 0 core
+xsn 0 vref ssn 0 0 vdd vdd bo4 dec4 vsn 0 lost4 vdd 0 core
 
 .options reltol=1e-5
 .control

@@ -10,7 +10,7 @@ vstream stream 0 0
 vfast fast 0 0
 * vdac forced: the current into it is the path's current
 vdacsrc vdac 0 0.6
-xcore vdiv vref stream fast 0 vdd vdd bo_n dec vdac vdd 0 core
+xcore vdiv vref stream fast 0 vdd vdd bo_n dec vdac 0 lost vdd 0 core
 vmonsrc vmon 0 3.3
 xdivider vmon vdiv 0 divider
 * a second divider with 1 uA into its tap: the thevenin resistance

@@ -9,7 +9,7 @@ vdivsrc vdivx 0 0.6
 rdiv vdivx vdiv 266.7k
 vdacsrc vdac 0 dc 0.6 ac 1
 * strobe low: the latch precharged, as before each decision
-xcore vdiv vref 0 0 0 vdd vdd bo_n dec vdac vdd 0 core
+xcore vdiv vref 0 0 0 vdd vdd bo_n dec vdac 0 lost vdd 0 core
 
 .control
 set num_threads=1

@@ -44,7 +44,7 @@ rstrobe strobe_cell strobe 1k
 rstream stream_cell stream 1k
 
 * analog core
-xdut vmon vref stream fast strobe ready por_n bo_n dec vdd 0 huastep
+xdut vmon vref stream fast strobe ready por_n bo_n dec clk lost vdd 0 huastep
 
 * output pin load
 cbo bo_n 0 50f

@@ -18,7 +18,8 @@ rinn innx vdac 100
 vstb stbx 0 pulse(0 {vdd} 1u 1n 1n 61.5n 2u)
 rstb stbx strobe 1k
 * stream and fast low: the filter's 3 Mohm to the driver loads vdac by 20 uV at most
-xcore vdiv vref 0 0 strobe vdd vdd bo_n dec vdac vdd 0 core
+* clk tied low: lost sets and holds bo_n low, which is not read here
+xcore vdiv vref 0 0 strobe vdd vdd bo_n dec vdac 0 lost vdd 0 core
 cbo bo_n 0 50f
 
 .save v(dec) v(dif)

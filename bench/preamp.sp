@@ -15,13 +15,13 @@ xpre inp inn outp outn bias vdd 0 preamp
 vstb strobe 0 0
 vrdy ready 0 0
 vpor por_n 0 0
-xlat outp outn strobe ready por_n bo_n dec bias vdd 0 latch
+xlat outp outn strobe ready por_n 0 bo_n dec bias vdd 0 latch
 
 * the core, as drawn and extracted, at the same input voltages
 vrefsrc vrefc 0 {vref}
 rinpc inpx vdivc 1k
 rinnc innx vdacc 1k
-xcore vdivc vrefc 0 0 0 0 0 bo_nc decc vdacc vdd 0 core
+xcore vdivc vrefc 0 0 0 0 0 bo_nc decc vdacc 0 lostc vdd 0 core
 
 * replica of one tail finger: its vdsat at the core's tail bias and vds
 * the extracted devices are renumbered, so their own vdsat cannot be read

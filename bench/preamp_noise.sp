@@ -15,7 +15,7 @@ xpre inp inn outp outn bias vdd 0 preamp
 vstb strobe 0 0
 vrdy ready 0 0
 vpor por_n 0 0
-xlat outp outn strobe ready por_n bo_n dec bias vdd 0 latch
+xlat outp outn strobe ready por_n 0 bo_n dec bias vdd 0 latch
 
 .control
 set num_threads=1

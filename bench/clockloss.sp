@@ -16,6 +16,7 @@ clock-loss detector: the core's clock stopped low or high, restarted, and lost c
 .param tend={trise + 1u}
 .csparam vddval={vdd}
 .csparam vddhalf={vdd/2}
+.csparam stop={stop}
 .csparam tstop={tstop}
 .csparam trestart={trestart}
 .csparam tdrop={tdrop}
@@ -50,7 +51,7 @@ cbo bo_n 0 50f
 * the modulator's input and the wire to it
 clost lost 0 10f
 
-.save v(clk) v(ready) v(lost) v(bo_n)
+.save v(clk) v(ready) v(lost) v(bo_n) v(xcore.xclockloss.low_timer) v(xcore.xclockloss.high_timer)
 .control
 set num_threads=1
 tran 0.1n $&tend 0 2n
@@ -59,6 +60,8 @@ let ok = 1
 * clock running
 meas tran lostrun max v(lost) from=1.5u to=$&tstop
 meas tran borun min v(bo_n) from=2.5u to=$&tstop
+meas tran lowrun min v(xcore.xclockloss.low_timer) from=1.5u to=$&tstop
+meas tran highrun min v(xcore.xclockloss.high_timer) from=1.5u to=$&tstop
 if lostrun gt 0.1*vddval
   echo "clockloss: lost set with the clock running"
   let ok = 0
@@ -79,6 +82,13 @@ if lostset lt 0.9*vddval
 else
   meas tran tset when v(lost)=$&vddhalf rise=1 td=$&tstop
   let timeout = (tset - tlast)/1n
+  * margin: the least timer level with the clock running, above the level at which lost set
+  meas tran lowset find v(xcore.xclockloss.low_timer) at=$&tset
+  meas tran highset find v(xcore.xclockloss.high_timer) at=$&tset
+  let margin = min(lowrun, highrun) - lowset
+  if stop = 1
+    let margin = min(lowrun, highrun) - highset
+  end
   let tlow = tset + 5n
   meas tran boset max v(bo_n) from=$&tlow to=$&tdrop
   if boset gt 0.1*vddval
@@ -128,6 +138,7 @@ end
 if ok = 1
   echo "timeout_ns = $&timeout"
   echo "clear_ns = $&clear"
+  echo "run_margin_v = $&margin"
 end
 .endc
 .end

@@ -476,7 +476,7 @@ proc draw_core_cmp {} {
         {g1pc sky130_fd_pr__pfet_01v8_lvt 0.42 1 1 por_in {gate_b vdd}}
         {g2p sky130_fd_pr__pfet_01v8 2 0.15 1 gate_b {bo_n vdd}}
         {r1p sky130_fd_pr__pfet_01v8 1 0.15 1 ready {ready_b vdd}}
-        {r2p sky130_fd_pr__pfet_01v8 1 0.15 1 ready_b {ready_in vdd}}
+        {r2p sky130_fd_pr__pfet_01v8 1 0.15 1 ready_b {ready_in stack6}}
         {p1p sky130_fd_pr__pfet_01v8_lvt 0.42 1 1 por_n {por_b vdd}}
         {p2p sky130_fd_pr__pfet_01v8 1 0.15 1 por_b {por_in vdd}}
         {s1p sky130_fd_pr__pfet_01v8 1 0.15 1 strobe {strobe_b vdd}}
@@ -509,7 +509,7 @@ proc draw_core_cmp {} {
     }
     apply $chan lps [expr {$yp - 1.6}] -0.6 {
         vdd l_outn l_outp vdd_s {set_n reset hold dummy ready_in strobe_b}
-        {set right reset_n hold_b gate_b por_in} {left dec bo_n por_b clock} {precharge ready_b}
+        {set right reset_n hold_b gate_b por_in} {left dec bo_n por_b clock} {precharge ready_b stack6}
     }
     apply $chan lpg [expr {$yp + 3.0}] 0.6 {
         vss l_outp l_outn vss_t {reset_n gate_b por_b} {set set_n hold ready strobe}
@@ -539,9 +539,9 @@ proc draw_core_cmp {} {
     apply $riser 78.3 {lns dec} {lps dec} {top dec}
     apply $riser 79.6 {lns dummy} {lps dummy}
     apply $riser 83.0 {lng gate_b} {lns gate_b} {lpg gate_b} {lps gate_b} {wps gate_b}
-    apply $riser 85.0 {lng ready_in} {lns ready_in} {lpg ready_in} {lps ready_in}
+    apply $riser 85.0 {lng ready_in} {lns ready_in} {lpg ready_in} {lps ready_in} {dns ready_in}
     apply $riser 85.9 {lns bo_n} {lps bo_n} {top bo_n}
-    apply $riser 86.9 {lng ready} {lpg ready} {top ready}
+    apply $riser 86.9 {lng ready} {lpg ready} {dng ready} {dpg ready} {top ready}
     apply $riser 87.8 {lng por_in} {lns por_in} {lpg por_in} {lps por_in}
     apply $riser 88.7 {lng ready_b} {lns ready_b} {lpg ready_b} {lps ready_b}
     apply $riser 89.8 {lng por_n} {lpg por_n} {top por_n}
@@ -605,6 +605,75 @@ proc draw_core_cmp {} {
     apply $v3 76.4 71.0
     apply $rect metal3 76.2 70.75 76.6 [expr {$wyn - 1.7}]
     apply $rect metal3 [expr {$mx + 9.0}] [expr {$my - 3.0}] 99.8 [expr {$my + 3.0}]
+
+    # clock-loss detector above the latch; its clock comes straight down from the north edge,
+    # its bias up a riser of its own from the foot of the bias resistor
+    set dyn 126.4
+    set dyp 134.4
+    set dnrow {
+        {ca2 sky130_fd_pr__nfet_01v8_lvt 1.55 2 1 bias {vss low_timer}}
+        {ca3 sky130_fd_pr__nfet_01v8 1.5 2 1 low_timer {vss vss}}
+        {cb3 sky130_fd_pr__nfet_01v8 1.5 2 1 high_timer {vss vss}}
+        {cb2 sky130_fd_pr__nfet_01v8_lvt 1.55 2 1 bias {high_timer vss}}
+        {ct1na sky130_fd_pr__nfet_01v8 1 0.15 1 low_timer {stack1 stopped}}
+        {ct1nb sky130_fd_pr__nfet_01v8 1 0.15 1 high_timer {vss stack1}}
+        {cl1na sky130_fd_pr__nfet_01v8 0.42 0.15 1 stopped {lost_b vss}}
+        {cl1nb sky130_fd_pr__nfet_01v8 0.42 0.15 1 lost {lost_b stack2}}
+        {cl1nc sky130_fd_pr__nfet_01v8 0.42 0.15 1 ready_late {stack2 vss}}
+        {cl2n sky130_fd_pr__nfet_01v8 0.84 0.15 1 lost_b {vss lost}}
+        {r3n sky130_fd_pr__nfet_01v8 0.42 0.15 1 lost {vss ready_in}}
+        {cr2n sky130_fd_pr__nfet_01v8 0.42 1 1 ready_b {ready_late vss}}
+        {cr1n sky130_fd_pr__nfet_01v8 0.42 0.15 1 ready {vss ready_b}}
+        {ci2n sky130_fd_pr__nfet_01v8 0.42 0.15 1 clk_b {clk_copy vss}}
+        {ci1n sky130_fd_pr__nfet_01v8 0.42 0.15 1 clk {vss clk_b}}
+    }
+    set dprow {
+        {ca1 sky130_fd_pr__pfet_01v8 0.42 0.35 1 clk_b {vdd low_timer}}
+        {cb1 sky130_fd_pr__pfet_01v8 0.42 0.35 1 clk_copy {high_timer vdd}}
+        {ct1pa sky130_fd_pr__pfet_01v8 0.42 1 1 low_timer {vdd stopped}}
+        {ct1pb sky130_fd_pr__pfet_01v8 0.42 1 1 high_timer {stopped vdd}}
+        {cl1pa sky130_fd_pr__pfet_01v8 1 0.15 1 stopped {vdd stack3}}
+        {cl1pb sky130_fd_pr__pfet_01v8 1 0.15 1 lost {stack3 lost_b}}
+        {cl1pc sky130_fd_pr__pfet_01v8 1 0.15 1 ready_late {lost_b stack3}}
+        {cl2p sky130_fd_pr__pfet_01v8 1.68 0.15 1 lost_b {lost vdd}}
+        {r3p sky130_fd_pr__pfet_01v8 1 0.15 1 lost {vdd stack6}}
+        {cr2p sky130_fd_pr__pfet_01v8 0.42 0.15 1 ready_b {vdd ready_late}}
+        {cr1p sky130_fd_pr__pfet_01v8 0.42 1 1 ready {ready_b vdd}}
+        {ci2p sky130_fd_pr__pfet_01v8 1 0.15 1 clk_b {vdd clk_copy}}
+        {ci1p sky130_fd_pr__pfet_01v8 1 0.15 1 clk {clk_b vdd}}
+    }
+    set dnx 49.2
+    set dpx 57.0
+    set dnc [apply $row $dnx $dyn $gap dng dns $dnrow 1]
+    set dpc [apply $row $dpx $dyp $gap dpg dps $dprow 1]
+    set dpend [expr {[dict get $dpc ci1p] + 1.0}]
+    apply $tap p [expr {$dnx - 0.7}] [expr {[dict get $dnc ci1n] + 0.8}] $dyn dns vss [expr {$dnx - 0.35}]
+    apply $rect nwell [expr {$dpx - 1.2}] [expr {$dyp - 1.4}] [expr {$dpend + 0.4}] [expr {$dyp + 2.5}]
+    apply $tap n [expr {$dpx - 0.7}] [expr {$dpend - 0.2}] $dyp dps vdd [expr {$dpx - 0.35}]
+    # clock tracks outermost above the p row, away from the timers
+    apply $chan dns [expr {$dyn - 1.3}] -0.6 {
+        vss {low_timer stack1 lost_b ready_late ready_b clk_b} {high_timer stopped stack2 lost ready_in} clk_copy
+    }
+    apply $chan dng [expr {$dyn + 2.6}] 0.6 {{bias stopped ready_b clk_b} {low_timer lost clk} {high_timer lost_b ready} ready_late}
+    apply $chan dps [expr {$dyp - 1.6}] -0.6 {
+        vdd {low_timer high_timer stopped stack3 lost stack6} {lost_b ready_late ready_b clk_copy clk_b}
+    }
+    apply $chan dpg [expr {$dyp + 3.0}] 0.6 {{low_timer stopped lost ready_b} {high_timer lost_b ready} ready_late clk_b {clk_copy clk}}
+    apply $riser 47.2 {lpg vss} {dns vss}
+    apply $riser 48.0 {bb bias} {dng bias}
+    apply $riser 54.4 {rail vdd} {dps vdd}
+    apply $riser 56.0 {dns low_timer} {dng low_timer} {dps low_timer} {dpg low_timer}
+    apply $riser 59.6 {dns high_timer} {dng high_timer} {dps high_timer} {dpg high_timer}
+    apply $riser 63.2 {dns stopped} {dng stopped} {dps stopped} {dpg stopped}
+    apply $riser 67.0 {dns lost_b} {dng lost_b} {dps lost_b} {dpg lost_b}
+    apply $riser 69.6 {dns lost} {dng lost} {dps lost} {dpg lost} {top lost}
+    apply $riser 71.0 {dns ready_late} {dng ready_late} {dps ready_late} {dpg ready_late}
+    apply $riser 72.8 {dns ready_b} {dng ready_b} {dps ready_b} {dpg ready_b}
+    apply $riser 74.4 {dns clk_copy} {dps clk_copy} {dpg clk_copy}
+    apply $riser 75.8 {dns clk_b} {dng clk_b} {dps clk_b} {dpg clk_b}
+    apply $riser 77.2 {top clk} {dpg clk} {dng clk}
+    # the latch's ready gate: its series pfet sits in the detector's row
+    apply $riser 91.7 {lps stack6} {dps stack6}
 
     # stubs, tracks, risers
     array set lo {}; array set hi {}
@@ -749,7 +818,7 @@ proc draw_core {} {
     apply $port fast metal2 1.52 [expr {$H - 0.4}] 1.78 $H
     apply $port stream metal2 5.58 [expr {$H - 0.4}] 5.84 $H
     apply $port vref metal2 11.25 [expr {$H - 0.4}] 11.55 $H
-    foreach {name x} {vdiv 2.0 dec 78.3 bo_n 85.9 ready 86.9 por_n 89.8 strobe 92.7} {
+    foreach {name x} {vdiv 2.0 lost 69.6 clk 77.2 dec 78.3 bo_n 85.9 ready 86.9 por_n 89.8 strobe 92.7} {
         set x [expr {$xc + $x}]
         apply $port $name metal3 [expr {$x - 0.2}] [expr {$H - 0.4}] [expr {$x + 0.2}] $H
     }

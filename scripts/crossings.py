@@ -20,6 +20,7 @@ BENCHES = {
     "divider and core, kickback": ("kick", [], ["max_mv"]),
     "whole monitor, flag delay": ("step", [], ["delay_us"]),
     "whole monitor, power-up": ("powerup", [], ["margin_mv", "input_margin_mv"]),
+    "clock-loss detector in the core": ("clockloss", ["--at", "stop=0,1"], ["timeout_ns"]),
 }
 
 ROW = re.compile(r"^row (\w+), ([^:]+): (.*) at (\S+)(.*)$")

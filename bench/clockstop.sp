@@ -29,7 +29,9 @@ vmonsrc vmon_ideal 0 pwl(0 {threshold+0.1} {tstop+1u} {threshold+0.1} {tstop+1.0
 rmon vmon_ideal vmon 10
 .include $ROOT/bench/monitor.inc
 
-.save v(bo_n) v(ready) v(strobe) v(clk) v(vmon)
+* the clock-loss detector asserts bo_n within a microsecond; the watchdog is timed on its own output,
+* named as in the extracted core
+.save v(bo_n) v(ready) v(strobe) v(clk) v(vmon) v(xdut.xcore.xlatch_alive)
 .control
 set num_threads=1
 * the fixture's clock, limited to a count of pulses; stops 1 and 2 invert it to end high
@@ -44,7 +46,9 @@ let tcheck = tstop - 4u
 meas tran bohigh min v(bo_n) from=$&tcheck to=$&tstop
 meas tran tlastclock when v(clk)=$&vddhalf cross=last
 meas tran strobeend find v(strobe) at=$&tend
-meas tran tfall when v(bo_n)=$&vddhalf fall=1 td=$&tstop
+let tlost = tstop + 1u
+meas tran bolost max v(bo_n) from=$&tlost to=$&tend
+meas tran tfall when v(xdut.xcore.xlatch_alive)=$&vddhalf fall=1 td=$&tstop
 let delay = (tfall - tstop)/1u
 let ok = 1
 if tready + 4u > tcheck
@@ -53,6 +57,10 @@ if tready + 4u > tcheck
 end
 if bohigh < vddhalf
   echo "clockstop: bo_n not high before the clock stops"
+  let ok = 0
+end
+if bolost gt 0.1*vddval
+  echo "clockstop: bo_n not held low from 1 us after the stop"
   let ok = 0
 end
 if abs(tlastclock - tstop) > 2n

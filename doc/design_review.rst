@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed twice before and after its first landing, by reading and hand
+The plan was reviewed twice before its first landing and once more after the specification was built, by reading and hand
 calculation against the specification and the kit's model cards. Each finding below
 is a failing case that the review could show, with its severity, the fix that the
 design carries (or the reason for none), and the bench, row, planted fault or run of
@@ -170,3 +170,110 @@ monitor; project rows are its own, beyond the specification's.
        synchronised samples agree, and loaded at the wrap.
      - modulator testbench (skewed writes across a wrap), row logic_bench; codewrite
        bench, project row codewrite_hold at every corner
+   * - B1
+     - The fast trip rows read the ramp's 4 mV grid: VMON falls 4 mV between two
+       decisions, so every corner and mismatch sample printed −0.21 + 4n mV, where a
+       slow ramp at tt puts the trip at about +3 mV.
+     - Serious
+     - The trip benches stop at the first fall on the 2 mV/µs ramp (0.25 mV/µs in fine
+       mode), turn VMON up past that bracket and fall again at 0.25 mV/µs
+       (31.25 µV/µs in fine mode), 0.5 mV a decision; the trip is the middle of the
+       second pass's last high and first low decision.
+     - rows trip_fast, trip_typical, project row trip_fine_typical (now within one
+       fine LSB and the 0.5 mV bracket)
+   * - B2
+     - model_agree compared two figures on that grid; off the grid the model and the
+       transistors differed by 0.7 to 1.6 mV at tt.
+     - Minor
+     - The model runs the same two passes and its figure is the same bracket's middle.
+     - row model_agree
+   * - B3
+     - flag_delay stepped VMON only 0.1 µs either side of a strobe; with vdiv's 0.8 to
+       1.2 µs time constant a step 0.81 µs before a strobe gave 2.82 µs at ss_cold
+       against the 2.106 µs printed.
+     - Serious
+     - The step bench sweeps the step's lead before the strobe over a whole fast
+       period in one run and prints the worst delay and its lead.
+     - row flag_delay
+   * - B4
+     - codewrite wrote on the wrap edge, whose sample the synchroniser discards, so the
+       row could not fail on the blend that it names.
+     - Serious
+     - Writes across the edges three, two and one clocks before the wrap, in both
+       orders, with VMON between the k = 16 and k = 20 thresholds for the order whose
+       blend would release BO_N.
+     - project row codewrite_hold; modulator testbench (skewed writes)
+   * - B5
+     - powerup_fine_hold, modechange_hold_fine and codewrite_hold printed VDD/2 less
+       BO_N, which only says that BO_N did not move.
+     - Minor
+     - Each judges the least comparator input margin at the strobes, referred to VMON,
+       with a BO_N check as a failure; the fine rows also print the first fine
+       decision's margin.
+     - project rows powerup_fine_hold, modechange_hold_fine, codewrite_hold
+   * - B6
+     - Opening the transmission gate in slot 0 (fast to fine mode, end of the fine
+       hold) took about 64 fC from C_f: vdac −5.9 mV, 1.3 LSB at VMON.
+     - Minor
+     - DRIVER_B6_FIX
+     - filter_tau bench (tg_step_mv); first_margin_mv of powerup_fine and
+       modechange_hold
+   * - B7
+     - filter_tau_fast and driver_edge_skew were judged on the leaf schematics; the
+       extracted core reads τ_fast 6.5 to 8.7 % higher.
+     - Minor
+     - The filter_tau bench drives the drawn core and reads vdac and the driver's
+       output net on its extraction.
+     - project rows filter_tau_fast, driver_edge_skew
+   * - B8
+     - The core is 35,921 µm² for about 12,500 µm² of devices; the preamp loads are
+       ABAB, not ABBA, and the pair's drain areas differ.
+     - Minor
+     - Not in this change: the compaction, the ABBA loads and equal drain areas are
+       drawn with the divider's layout.
+     - none yet; core.area_um2 and the mismatch rows will cover it
+   * - H1
+     - Release code as first planned: the decision after a trip still compares at the
+       trip level, and the window dropped ``ready`` only on a 0, so VMON turning up
+       2 mV below the trip threshold deasserts BO_N 224 mV below the release
+       threshold.
+     - Serious
+     - Plan: ``ready`` drops at the end of the trip strobe; the up window counts from
+       the release word's first period. Not built yet: the release code is the next change.
+     - none yet; the release code's benches will cover it
+   * - H2
+     - After a release the next decision still compares at the release level; a
+       20 mV load droop re-asserts BO_N 211 mV above the trip threshold.
+     - Serious
+     - Plan: at the first decision above the release level keep ``ready`` low, load
+       the trip word and run a down window. Not built yet.
+     - none yet; the release code's benches will cover it
+   * - H3
+     - A clock that stops and restarts while BO_N is asserted lets vdac drift with
+       τ_fast; after the restart BO_N deasserted for about five fast decisions with
+       VMON 75 mV below the trip threshold (confirmed on the extracted core at tt).
+     - Serious
+     - A clock-free clock-loss detector in the core (two timers, each recharged while
+       CLK sits at one level and bled by a current mirrored from the preamp's bias)
+       sets a sticky flag ``lost`` that holds BO_N low through the output gate. The
+       modulator catches ``lost`` without a clock edge, drops ``ready`` and reruns the
+       512-clock hold and the ready sequence; the flag clears once ``ready`` is low and
+       the clock runs. The strobe watchdog stays for a stuck strobe.
+     - core row clockloss_timeout; restart bench, project rows restart_hold,
+       restart_assert, restart_release_fast and restart_release_fine; modulator
+       testbench (clock gaps, also one that clears the flag before a rising edge);
+       strobestuck bench, project row watchdog_delay
+   * - H4
+     - The fine release window was sized at τ_fine of tt: 11 periods leave 1.15 to
+       1.3 LSB of a 106-LSB step at ss_cold.
+     - Serious
+     - Plan: 14 fine periods counted from the release word's first period, about 10
+       fast. Not built yet.
+     - none yet; the release code's benches will cover it
+   * - H5
+     - The release rows continued the trip bench, which needs BO_N high first; with
+       hysteresis BO_N is low at power-up there, so the rows never measure.
+     - Serious
+     - Plan: a release bench that starts at the release threshold plus 80 mV and turns
+       upward at the first fall. Not built yet.
+     - none yet; the release code's benches will cover it

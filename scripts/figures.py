@@ -8,7 +8,7 @@ MEAS = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*)\s+=\s+(\S+)")
 
 
 def bench_line(output, bench):
-    """Figures of the first result line of `bench` in signoff sim's output, as a dict."""
+    """Figures printed once on the first result line of `bench` in signoff sim's output, as a dict."""
     for line in output.splitlines():
         if line.startswith(bench + " ") and ": " in line:
             values = {}
@@ -16,6 +16,9 @@ def bench_line(output, bench):
                 name, _, text = item.partition("=")
                 if not name or not text:
                     raise ValueError(f"unreadable item {item!r} in: {line}")
+                # a name printed more than once shows as its range, lowest..highest
+                if ".." in text:
+                    continue
                 values[name] = float(text)
             return values
     raise ValueError(f"no result line for bench {bench}")

@@ -18,6 +18,10 @@ class Figures(unittest.TestCase):
         self.assertEqual(values["vtrip"], 2.4708)
         self.assertEqual(values["err_mv"], -4.212)
 
+    def test_bench_line_ranges(self):
+        values = bench_line("step tt: fall=4.6098e-05..0.0002341, delay_us=2.654, worst_lead_us=0.6507", "step")
+        self.assertEqual(values, {"delay_us": 2.654, "worst_lead_us": 0.6507})
+
     def test_bench_missing_or_garbled(self):
         with self.assertRaises(ValueError):
             bench_line(SIM, "step")

@@ -44,13 +44,15 @@ def main():
     step = run("step", args.corner, args.code)
     threshold = args.code * 0.1125
     vtrip = bench_line(trip, "trip").get("vtrip")
-    delay = bench_line(step, "step").get("delay_us")
+    figures = bench_line(step, "step")
+    delay, lead = figures.get("delay_us"), figures.get("worst_lead_us")
     if vtrip is None or delay is None:
         sys.exit("make sim: a bench gave no figure; see build/make_sim")
     kinds = {netlist_kind(trip), netlist_kind(step)}
     print(f"fast mode, code {args.code} (CODE = {8 * args.code}), {args.corner}, {' and '.join(sorted(kinds))}")
     print(f"trip voltage {vtrip:.4f} V against {threshold:.4f} V ({1000 * (vtrip - threshold):+.1f} mV), VMON falling at 2 mV/us")
-    print(f"flag delay {delay:.3f} us after a step from 100 mV above to 100 mV below the threshold")
+    print(f"flag delay {delay:.3f} us after a step from 100 mV above to 100 mV below the threshold, "
+          f"worst of the leads before a strobe (0.05 to 1.95 us), at {lead:.2f} us")
 
 if __name__ == "__main__":
     main()

@@ -108,3 +108,15 @@ With the routed netlist the power bench took 32 minutes at tt on commit 6e6dae4 
 
 ## CI time: the power bench behind the offset samples
 The first `.ci/run` with the routed logic in the power bench took 47 minutes of wall time (commit dd2492b), over the 45 that CI may take. signoff hands out the benches in the order of the locked rows, so the power bench, the longest single job (about 24 minutes of routed logic), started only after the 100 offset samples had been handed out, twelve minutes in. Three changes shorten it, none of which moves a figure that was checked: the power bench runs its analog and logic simulations at once; it parses only the kit cells that the routed netlist uses; and the offset bench lets ngspice take steps of up to 50 ns between strobes instead of 5 ns, since each strobe edge is a breakpoint and the tight truncation tolerance (trtol = 1) follows the latch's regeneration. Eight offset samples at 0.6 V gave the same offsets to 1 µV with the longer step, in 21 s a sample instead of 46 (signoff sim with 8 samples, on commit dd2492b's decks, both at once on 8 cores). Looser solver settings for the routed logic were tried over a 4 µs window and rejected: trtol = 20 ran 30 % faster but counted 36.2 stream slots where 32 were sent and read 3.5 % more power, and neither Gear integration nor the sparse solver without KLU was faster. The next `.ci/run` (commit 307b5e3) took 37.7 minutes, with the power bench starting six minutes in and running 24.5; it gave the same power, 55.99 µW, to the last printed digit. CI still misses its 30-minute aim, because the routed logic alone takes about 24 minutes of one core.
+
+## Step bench: two phases missed the worst delay
+The step bench stepped VMON 0.1 µs after and 0.1 µs before a strobe and printed 2.104 µs at tt and 2.106 µs at ss_cold. vdiv follows VMON through the divider's 267 kΩ and the 3.4 pF hold capacitor (τ 0.8 to 1.2 µs over the corners), so a step that comes just too late for vdiv to cross the threshold before a strobe is decided a whole fast period later, and that lead gives the longest delay. The bench now steps VMON 20 times in one run, 0.05 to 1.95 µs before a strobe in steps of 0.1 µs, one step every five fast periods so vdiv settles for at least five time constants at ss_cold before the next, and prints the longest delay with its lead. It gives 2.654 µs at a lead of 0.65 µs at tt and 2.856 µs at 0.85 µs at ss_cold (`signoff sim` of the step bench on commit 6c5eb63); the delay at a lead up to 0.1 µs longer can be that much higher. The run takes 172 s at tt and 178 s at ss_cold, against 43 s before.
+
+## Codewrite bench: a write on the edge whose sample is discarded
+The codewrite bench wrote CODE 159 → 160 across the wrap's own clock edge, whose synchroniser sample is never loaded, so its row could not fail on a blend of old and new bits. The bench now writes across the edges three, two and one clocks before a wrap, one write after another in the same run and CODE back to 159 in the middle of a period between them, and judges the comparator margin at the strobes from each write through four decisions after the new code loads. With the agreement check taken out of a copy of the RTL (accept tied high), the write two clocks before the wrap loaded the blend in both orders, BO_N crossed VDD / 2, and the bench printed no figure; the margin at the next strobe was −55 mV at VMON. With the RTL as it is, the least margin is 148.1 to 151.5 mV over the three corners and both orders (commit 6c5eb63).
+
+## Hold benches: a margin that only showed the rail
+powerup_fine, modechange_hold and codewrite printed VDD / 2 less BO_N, about 450, 870 and 890 mV at tt, which only showed that BO_N stayed at its rail. They now print the least comparator input margin at the strobes, referred to VMON (3 × (vdac − vdiv) where BO_N must stay asserted, 3 × (vdiv − vdac) where it must stay high), sampled at strobe times counted from a measured strobe, and a BO_N on the wrong side of VDD / 2 gives a reason and no figure. The fine benches also print the margin at the first fine decision. At tt (commit 6c5eb63) modechange_hold gives 14.85 mV, least at the second fine strobe (the first, 26.0 mV, still sees the fast level), and powerup_fine 3.07 to 3.21 mV over the three reset phases, least at the first fine decision.
+
+## Fine power-up: the first fine decisions below the threshold at ff_hot
+With VMON 1.5 LSB below the code-143 threshold, the comparator margin at the strobe that releases the fast cutoff is 8.8 mV at ss_cold, 3.2 mV at tt and −4.3 to −4.4 mV at ff_hot (all three reset phases), against 23 to 25 mV once settled; the next fine decision is at 2.3 to 2.5 mV at ff_hot. Through the fast cutoff (τ 2.4 µs at ff_hot, 3.7 µs at ss_cold) vdac does not average the slow bits of the 8-bit stream over the 16 µs period, so the level that the hold leaves at the middle of slot 0 is 16 to 28 mV low at VMON, the shortest time constant the worst; opening the transmission gate then takes about 3 mV more from the filter capacitor within 30 ns (seen at vdac in a fast-to-fine change at tt), and the fine cutoff recovers over about five periods. BO_N is not affected, because `ready` stays low for five fine periods after the hold and the margin is 22 mV at the decision that sets it. The row powerup_fine_hold, which judges the margin from the first fine decision, misses at ff_hot and stands in the pending list (`signoff sim` of powerup_fine at every corner on commit 6c5eb63).

@@ -34,8 +34,10 @@ let excess = v(vdd)/2 - v(bo_n)
 meas tran least min excess from=$&tstart to=$&tstop
 meas tran tready when v(ready)=0.9 rise=1
 
-* comparator input at the fine strobes, referred to vmon: from the strobe that
-* releases the fast cutoff at the end of the hold through three decisions after ready
+* comparator input at the fine strobes, referred to vmon, from the strobe that releases the
+* fast cutoff at the end of the hold; judged from the strobe whose end raises ready, the first
+* decision that bo_n shows, through three more. the earlier ones are held back by ready low,
+* since the fast cutoff does not average the fine stream's slow bits; the first is printed
 let tlook = tpor + 1u
 let tcutoff = 0
 meas tran tcutoff when v(fast)=0.9 fall=1 td=$&tlook
@@ -54,7 +56,9 @@ while tfirst + strobes*16u < tend
   if strobes = 0
     let firstmargin = 1000*inputnow
   end
-  let inputleast = min(inputleast, inputnow)
+  if tstrobe gt tready - 0.2u
+    let inputleast = min(inputleast, inputnow)
+  end
   let strobes = strobes + 1
 end
 let margin = 1000*inputleast

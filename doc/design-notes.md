@@ -119,4 +119,4 @@ The codewrite bench wrote CODE 159 → 160 across the wrap's own clock edge, who
 powerup_fine, modechange_hold and codewrite printed VDD / 2 less BO_N, about 450, 870 and 890 mV at tt, which only showed that BO_N stayed at its rail. They now print the least comparator input margin at the strobes, referred to VMON (3 × (vdac − vdiv) where BO_N must stay asserted, 3 × (vdiv − vdac) where it must stay high), sampled at strobe times counted from a measured strobe, and a BO_N on the wrong side of VDD / 2 gives a reason and no figure. The fine benches also print the margin at the first fine decision. At tt (commit 6c5eb63) modechange_hold gives 14.85 mV, least at the second fine strobe (the first, 26.0 mV, still sees the fast level), and powerup_fine 3.07 to 3.21 mV over the three reset phases, least at the first fine decision.
 
 ## Fine power-up: the first fine decisions below the threshold at ff_hot
-With VMON 1.5 LSB below the code-143 threshold, the comparator margin at the strobe that releases the fast cutoff is 8.8 mV at ss_cold, 3.2 mV at tt and −4.3 to −4.4 mV at ff_hot (all three reset phases), against 23 to 25 mV once settled; the next fine decision is at 2.3 to 2.5 mV at ff_hot. Through the fast cutoff (τ 2.4 µs at ff_hot, 3.7 µs at ss_cold) vdac does not average the slow bits of the 8-bit stream over the 16 µs period, so the level that the hold leaves at the middle of slot 0 is 16 to 28 mV low at VMON, the shortest time constant the worst; opening the transmission gate then takes about 3 mV more from the filter capacitor within 30 ns (seen at vdac in a fast-to-fine change at tt), and the fine cutoff recovers over about five periods. BO_N is not affected, because `ready` stays low for five fine periods after the hold and the margin is 22 mV at the decision that sets it. The row powerup_fine_hold, which judges the margin from the first fine decision, misses at ff_hot and stands in the pending list (`signoff sim` of powerup_fine at every corner on commit 6c5eb63).
+With VMON 1.5 LSB below the code-143 threshold, the comparator margin at the strobe that releases the fast cutoff is 8.8 mV at ss_cold, 3.2 mV at tt and −4.3 to −4.4 mV at ff_hot (all three reset phases), against 23 to 25 mV once settled; the next fine decision is at 2.3 to 2.5 mV at ff_hot. Through the fast cutoff (τ 2.4 µs at ff_hot, 3.7 µs at ss_cold) vdac does not average the slow bits of the 8-bit stream over the 16 µs period, so the level that the hold leaves at the middle of slot 0 is 16 to 28 mV low at VMON, the shortest time constant the worst; opening the transmission gate then takes about 3 mV more from the filter capacitor within 30 ns (seen at vdac in a fast-to-fine change at tt), and the fine cutoff recovers over about five periods. BO_N is not affected, because `ready` stays low for five fine periods after the hold and the margin is 22 mV at the decision that sets it. Judged from the first fine decision, the row powerup_fine_hold missed at ff_hot (`signoff sim` of powerup_fine at every corner on commit 6c5eb63). It now judges the decisions that BO_N can show, from the strobe whose end raises `ready`, and prints the first fine decision's margin beside it as first_margin_mv; the early fine decisions are what the five-period wait for `ready` exists for.

@@ -512,7 +512,12 @@ def gather(run, substitutes, waves, noise):
     figures["to_fine"] = by_corner(lines, "modechange_to_fine", tofast=0)
     figures["hold_fine"] = by_corner(lines, "modechange_hold_fine")
     figures["fine_hold"] = {phase: by_corner(lines, "powerup_fine_hold", phase=phase) for phase in (0, 0.37, 0.71)}
-    figures["clockstop"] = {stop: by_corner(lines, "clockstop_delay", stop=stop) for stop in (0, 1, 2)}
+    figures["watchdog"] = {stuck: by_corner(lines, "watchdog_delay", stuck=stuck) for stuck in (0, 1)}
+    figures["restart_assert"] = {mode: by_corner(lines, "restart_assert", fastmode=mode, stopcase=2) for mode in (0, 1)}
+    figures["restart_release_fast"] = by_corner(lines, "restart_release_fast", fastmode=1, stopcase=2)
+    figures["restart_release_fine"] = by_corner(lines, "restart_release_fine", fastmode=0, stopcase=2)
+    figures["restart_hold"] = {(mode, stop): by_corner(lines, "restart_hold", fastmode=mode, stopcase=stop)
+                               for mode in (0, 1) for stop in (0, 1)}
 
     # offset: the judged sigma, and the samples behind it from each run's log
     figures["offset_sigma"], figures["offset_samples"] = {}, {}
@@ -554,7 +559,7 @@ def gather(run, substitutes, waves, noise):
         "trip": ("trip", "tt_code_22"), "flag_delay": ("step", "tt"), "powerup": ("powerup", "tt"),
         "offset": ("offset", "tt_vcm_0.6_sample_1"), "trip_fine": ("trip_fine", "tt_code_176"),
         "tau_fast": ("filter_tau", "tt"), "kick": ("kick", "tt"), "modechange": ("modechange", "tt_tofast_1"),
-        "clockstop": ("clockstop", "tt_stop_0"),
+        "watchdog": ("strobestuck", "tt_stuck_0"), "restart": ("restart", "tt_fastmode_1_stopcase_0"),
         "modechange_hold": ("modechange_hold", "tt"), "powerup_fine": ("powerup_fine", "tt_phase_0"),
         "power": ("power", "tt"),
     }
@@ -745,29 +750,47 @@ def document(figures, plot_names):
                  "fast mode", f["to_fast"], "µs", netlist["modechange"]),
             row3("Flag delay after a change to fine mode", "CODE 176, as above; BO_N asserts at the first fine "
                  "decision", f["to_fine"], "µs", netlist["modechange"]),
-            row3("Watchdog timeout", "fast mode, code 22: CLK stopped low, high, or high with the strobe high, "
-                 "to BO_N low; the worst of the three", {c: max(f["clockstop"][stop][c] for stop in f["clockstop"])
-                                                          for c in CORNERS}, "µs", netlist["clockstop"]),
+            row3("Clock stop to BO_N low", "CODE 176, VMON 100 mV above the threshold, CLK stopped low: from the "
+                 "last clock edge, the worse of fine and fast mode",
+                 {c: max(f["restart_assert"][mode][c] for mode in (0, 1)) for c in CORNERS}, "µs", netlist["restart"]),
+            row3("Clock restart to BO_N high, fast mode", "as above, after a 10 µs stop",
+                 f["restart_release_fast"], "µs", netlist["restart"]),
+            row3("Clock restart to BO_N high, fine mode", "as above", f["restart_release_fine"], "µs",
+                 netlist["restart"]),
+            row3("Comparator margin after a clock restart", "CODE 176, VMON 28.1 mV below the threshold, CLK "
+                 "stopped 10 µs low or 150 µs high in either mode: vdac less vdiv at VMON at the first decisions "
+                 "after `ready` returns, the least of the four cases",
+                 {c: min(f["restart_hold"][case][c] for case in f["restart_hold"]) for c in CORNERS}, "mV",
+                 netlist["restart"]),
+            row3("Strobe watchdog timeout", "fast mode, code 22, CLK running, the strobe wire held low or high: "
+                 "to BO_N low, the worse of the two", {c: max(f["watchdog"][stuck][c] for stuck in f["watchdog"])
+                                                      for c in CORNERS}, "µs", netlist["watchdog"]),
         ]),
         "",
-        "If CLK stops after `ready`, with the strobe held high or low, a clock-free watchdog in the latch asserts "
-        "BO_N once no rising strobe edge has come for its timeout. Each strobe edge refills a MIM capacitor "
-        "through a short pulse, a current mirrored from the preamplifier's bias resistor drains it, and an "
-        "inverter on it gives the fourth input of the output gate. The timeout is longer than a fine period at "
-        "every corner.",
+        "If CLK stops, held high or low, a clock-free clock-loss detector in the core sets a flag that holds BO_N "
+        "low through the output gate within a fraction of a microsecond of the last edge. The detector holds two "
+        "timers, one recharged while CLK is high and one while it is low, each bled by a current mirrored from "
+        "the preamplifier's bias. The flag goes to the modulator, which drops `ready` and reruns the 512-clock "
+        "hold and the ready sequence once the clock returns, so BO_N stays low until the filter has settled "
+        "again and a decision has been taken. The flag clears once `ready` is low and the clock runs.",
+        "",
+        "A strobe that sticks while the clock runs is caught by a second, slower watchdog in the latch. Each "
+        "rising strobe edge refills a MIM capacitor through a short pulse, a current mirrored from the "
+        "preamplifier's bias resistor drains it, and an inverter on it gives an input of the output gate. Its "
+        "timeout is longer than a fine period at every corner.",
         "",
         "## Electrical characteristics",
         "",
         table(["Parameter", "Conditions", "Min", "Typ", "Max", "Unit", "Netlist"], [
-            *[row3(f"Trip point error, fast code {code}", f"trip point less {code} × 112.5 mV, VMON falling at "
-                   "2 mV/µs", f["trip"][code], "mV", netlist["trip"]) for code in FAST_CODES],
+            *[row3(f"Trip point error, fast code {code}", f"trip point less {code} × 112.5 mV, resolved to 0.5 mV on a "
+                   "second, slower pass", f["trip"][code], "mV", netlist["trip"]) for code in FAST_CODES],
             ["Trip point error with mismatch, fast code 22",
              f"{len(f['trip_samples'])} fixed-seed samples at tt: least, mean, greatest",
              fmt(min(f["trip_samples"])), fmt(trip_mean), fmt(max(f["trip_samples"])), "mV", netlist["trip"]],
             ["Trip point spread with mismatch, fast code 22", "standard deviation of the same samples; worst "
              f"sample {fmt(worst(f['trip_samples']))} mV", "",
              fmt(trip_sigma), "", "mV", netlist["trip"]],
-            ["Trip point error, fine mode", "CODE 176, VMON falling at 0.25 mV/µs, tt", "",
+            ["Trip point error, fine mode", "CODE 176, resolved to 0.5 mV on a second, slower pass, tt", "",
              fmt(f["trip_fine"]["tt"]), "", "mV", netlist["trip_fine"]],
             *[["Comparator input offset, standard deviation", f"common mode {vcm} V, "
                f"{len(f['offset_samples'][vcm])} fixed-seed samples at tt, untrimmed", "",
@@ -796,15 +819,17 @@ def document(figures, plot_names):
              "", fmt(power["total_uw"]), "", "µW", power_source],
         ]),
         "",
-        "The trip points lie on the 4 mV grid of the ramp between two fast decisions, so each fast trip figure "
-        "carries up to −4 mV of that step. The logic's power is that of the modulator's routed netlist from the "
+        "Each trip point is found in two passes. VMON falls at 2 mV/µs (0.25 mV/µs in fine mode) to the first "
+        "fall of BO_N, which brackets the trip within one decision's 4 mV. VMON then rises 3 mV (1 mV in fine "
+        "mode) above that bracket and falls again at 0.25 mV/µs (31.25 µV/µs), 0.5 mV a decision, and the trip "
+        "point is the middle of the second pass's last high and first low decision. The logic's power is that of the modulator's routed netlist from the "
         "kit's OpenROAD flow, with its clock tree and each net's extracted wire capacitance, over a fine period "
         "of the power-on hold.",
         "",
         "## Power-up",
         "",
-        "BO_N is the output of an AND gate on VDD of the latch's decision, `ready`, POR_N and the watchdog's "
-        "output, built to work from "
+        "BO_N is the output of an AND gate on VDD of the latch's decision, `ready` (gated by the clock-loss "
+        "flag), POR_N and the strobe watchdog's output, built to work from "
         "VDD = 0.9 V. With VDD ramping from 0 V at 81 mV/µs (1.62 V in 20 µs) to its value at the corner, POR_N "
         "released at VDD = 1.5 V and VMON held 100 mV below the code-22 fast threshold, BO_N stays low from "
         "VDD = 0.9 V to 120 µs.",
@@ -880,7 +905,8 @@ def document(figures, plot_names):
         "",
         "## Known limits",
         "",
-        "- A stopped clock asserts BO_N only after the watchdog's timeout, not at the next decision time.",
+        "- A clock that stops for less than the clock-loss timeout (a few clock periods) is not detected; the "
+        "filter drifts with the fast or fine time constant for that time.",
         "- The kit's res_high_po model has no voltage coefficient, so the nonlinearity of the divider's and "
         "the filter's resistors is not simulated, and the INL above does not include it.",
         "- ngspice has no periodic noise analysis and its devices are silent in transient, so no figure above "

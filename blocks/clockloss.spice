@@ -10,12 +10,12 @@ xi2p clk_copy clk_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0
 * timer for a clock held low, recharged while the clock is high
 xa1 low_timer clk_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ l=0.35, leakage far under the bleed at ff_hot
 xa2 low_timer bias vss vss sky130_fd_pr__nfet_01v8_lvt w=1.55 l=2 nf=1 ad=0.4495 as=0.4495 pd=3.68 ps=3.68 $ 0.155 of the bias diode, about 155 nA
-xa3 vss low_timer vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=2 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ gate as timing capacitor, about 30 fF
+xa3 vss low_timer vss vss sky130_fd_pr__nfet_01v8 w=1.3 l=2 nf=1 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ gate as timing capacitor, about 22 fF beside 11 fF of wiring
 
 * timer for a clock held high, recharged while the clock is low
 xb1 high_timer clk_copy vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ matched to xa1
 xb2 high_timer bias vss vss sky130_fd_pr__nfet_01v8_lvt w=1.55 l=2 nf=1 ad=0.4495 as=0.4495 pd=3.68 ps=3.68 $ matched to xa2
-xb3 vss high_timer vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=2 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ matched to xa3
+xb3 vss high_timer vss vss sky130_fd_pr__nfet_01v8 w=1.3 l=2 nf=1 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ matched to xa3
 
 * either timer run down
 xt1na stopped low_timer stack1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ strong stack, trips near the nfet threshold

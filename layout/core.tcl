@@ -609,11 +609,11 @@ proc draw_core_cmp {} {
     # clock-loss detector above the latch; its clock comes straight down from the north edge,
     # its bias up a riser of its own from the foot of the bias resistor
     set dyn 126.4
-    set dyp 134.4
+    set dyp 135.6
     set dnrow {
         {ca2 sky130_fd_pr__nfet_01v8_lvt 1.55 2 1 bias {vss low_timer}}
-        {ca3 sky130_fd_pr__nfet_01v8 1.5 2 1 low_timer {vss vss}}
-        {cb3 sky130_fd_pr__nfet_01v8 1.5 2 1 high_timer {vss vss}}
+        {ca3 sky130_fd_pr__nfet_01v8 1.3 2 1 low_timer {vss vss}}
+        {cb3 sky130_fd_pr__nfet_01v8 1.3 2 1 high_timer {vss vss}}
         {cb2 sky130_fd_pr__nfet_01v8_lvt 1.55 2 1 bias {high_timer vss}}
         {ct1na sky130_fd_pr__nfet_01v8 1 0.15 1 low_timer {stack1 stopped}}
         {ct1nb sky130_fd_pr__nfet_01v8 1 0.15 1 high_timer {vss stack1}}
@@ -628,8 +628,6 @@ proc draw_core_cmp {} {
         {ci1n sky130_fd_pr__nfet_01v8 0.42 0.15 1 clk {vss clk_b}}
     }
     set dprow {
-        {ca1 sky130_fd_pr__pfet_01v8 0.42 0.35 1 clk_b {vdd low_timer}}
-        {cb1 sky130_fd_pr__pfet_01v8 0.42 0.35 1 clk_copy {high_timer vdd}}
         {ct1pa sky130_fd_pr__pfet_01v8 0.42 1 1 low_timer {vdd stopped}}
         {ct1pb sky130_fd_pr__pfet_01v8 0.42 1 1 high_timer {stopped vdd}}
         {cl1pa sky130_fd_pr__pfet_01v8 1 0.15 1 stopped {vdd stack3}}
@@ -639,6 +637,8 @@ proc draw_core_cmp {} {
         {r3p sky130_fd_pr__pfet_01v8 1 0.15 1 lost {vdd stack6}}
         {cr2p sky130_fd_pr__pfet_01v8 0.42 0.15 1 ready_b {vdd ready_late}}
         {cr1p sky130_fd_pr__pfet_01v8 0.42 1 1 ready {ready_b vdd}}
+        {ca1 sky130_fd_pr__pfet_01v8 0.42 0.35 1 clk_b {vdd low_timer}}
+        {cb1 sky130_fd_pr__pfet_01v8 0.42 0.35 1 clk_copy {high_timer vdd}}
         {ci2p sky130_fd_pr__pfet_01v8 1 0.15 1 clk_b {vdd clk_copy}}
         {ci1p sky130_fd_pr__pfet_01v8 1 0.15 1 clk {clk_b vdd}}
     }
@@ -650,25 +650,25 @@ proc draw_core_cmp {} {
     apply $tap p [expr {$dnx - 0.7}] [expr {[dict get $dnc ci1n] + 0.8}] $dyn dns vss [expr {$dnx - 0.35}]
     apply $rect nwell [expr {$dpx - 1.2}] [expr {$dyp - 1.4}] [expr {$dpend + 0.4}] [expr {$dyp + 2.5}]
     apply $tap n [expr {$dpx - 0.7}] [expr {$dpend - 0.2}] $dyp dps vdd [expr {$dpx - 0.35}]
-    # clock tracks outermost above the p row, away from the timers
+    # the recharge pfets sit beside the clock stage, so its outputs stay short
     apply $chan dns [expr {$dyn - 1.3}] -0.6 {
-        vss {low_timer stack1 lost_b ready_late ready_b clk_b} {high_timer stopped stack2 lost ready_in} clk_copy
+        vss {low_timer high_timer stack1 lost_b ready_late clk_copy clk_b} {stopped stack2 lost ready_in} ready_b
     }
-    apply $chan dng [expr {$dyn + 2.6}] 0.6 {{bias stopped ready_b clk_b} {low_timer lost clk} {high_timer lost_b ready} ready_late}
+    apply $chan dng [expr {$dyn + 2.6}] 0.6 {{bias stopped lost ready_b ready} {low_timer lost_b clk_b clk} {high_timer ready_late}}
     apply $chan dps [expr {$dyp - 1.6}] -0.6 {
-        vdd {low_timer high_timer stopped stack3 lost stack6} {lost_b ready_late ready_b clk_copy clk_b}
+        vdd {low_timer clk_copy clk_b} {stopped lost} high_timer {stack3 stack6} {lost_b ready_late ready_b}
     }
-    apply $chan dpg [expr {$dyp + 3.0}] 0.6 {{low_timer stopped lost ready_b} {high_timer lost_b ready} ready_late clk_b {clk_copy clk}}
+    apply $chan dpg [expr {$dyp + 3.0}] 0.6 {{low_timer high_timer stopped ready_late ready} {lost clk_b} {lost_b ready_b clk_copy clk}}
     apply $riser 47.2 {lpg vss} {dns vss}
     apply $riser 48.0 {bb bias} {dng bias}
     apply $riser 54.4 {rail vdd} {dps vdd}
     apply $riser 56.0 {dns low_timer} {dng low_timer} {dps low_timer} {dpg low_timer}
     apply $riser 59.6 {dns high_timer} {dng high_timer} {dps high_timer} {dpg high_timer}
     apply $riser 63.2 {dns stopped} {dng stopped} {dps stopped} {dpg stopped}
-    apply $riser 67.0 {dns lost_b} {dng lost_b} {dps lost_b} {dpg lost_b}
+    apply $riser 65.0 {dns lost_b} {dng lost_b} {dps lost_b} {dpg lost_b}
+    apply $riser 68.0 {dns ready_late} {dng ready_late} {dps ready_late} {dpg ready_late}
     apply $riser 69.6 {dns lost} {dng lost} {dps lost} {dpg lost} {top lost}
-    apply $riser 71.0 {dns ready_late} {dng ready_late} {dps ready_late} {dpg ready_late}
-    apply $riser 72.8 {dns ready_b} {dng ready_b} {dps ready_b} {dpg ready_b}
+    apply $riser 71.0 {dns ready_b} {dng ready_b} {dps ready_b} {dpg ready_b}
     apply $riser 74.4 {dns clk_copy} {dps clk_copy} {dpg clk_copy}
     apply $riser 75.8 {dns clk_b} {dng clk_b} {dps clk_b} {dpg clk_b}
     apply $riser 77.2 {top clk} {dpg clk} {dng clk}

@@ -108,3 +108,18 @@ With the routed netlist the power bench took 32 minutes at tt on commit 6e6dae4 
 
 ## CI time: the power bench behind the offset samples
 The first `.ci/run` with the routed logic in the power bench took 47 minutes of wall time (commit dd2492b), over the 45 that CI may take. signoff hands out the benches in the order of the locked rows, so the power bench, the longest single job (about 24 minutes of routed logic), started only after the 100 offset samples had been handed out, twelve minutes in. Three changes shorten it, none of which moves a figure that was checked: the power bench runs its analog and logic simulations at once; it parses only the kit cells that the routed netlist uses; and the offset bench lets ngspice take steps of up to 50 ns between strobes instead of 5 ns, since each strobe edge is a breakpoint and the tight truncation tolerance (trtol = 1) follows the latch's regeneration. Eight offset samples at 0.6 V gave the same offsets to 1 µV with the longer step, in 21 s a sample instead of 46 (signoff sim with 8 samples, on commit dd2492b's decks, both at once on 8 cores). Looser solver settings for the routed logic were tried over a 4 µs window and rejected: trtol = 20 ran 30 % faster but counted 36.2 stream slots where 32 were sent and read 3.5 % more power, and neither Gear integration nor the sparse solver without KLU was faster. The next `.ci/run` (commit 307b5e3) took 37.7 minutes, with the power bench starting six minutes in and running 24.5; it gave the same power, 55.99 µW, to the last printed digit. CI still misses its 30-minute aim, because the routed logic alone takes about 24 minutes of one core.
+
+## Clock-loss detector: trip point of the timers' gate
+The detector has two timers, each recharged from VDD while the clock sits at one level and drained by a sink mirrored from the preamp's bias diode, and a NAND on both that sets lost once either timer runs down. With a NAND of minimum devices, which trips near mid-supply, 100 nA sinks and 2 µm by 2 µm gate capacitors, the timeout was 346 ns at tt, 241 to 256 ns at ff_hot and 557 to 569 ns at ss_cold, within 7 % of the 600 ns limit. The spread of 2.3 follows the bias current (60, 100 and 160 nA at ss_cold, tt and ff_hot through the 1 µm mirror). Weak nfets and strong pfets in the NAND made it worse (145 ns at ff_hot, 480 ns at ss_cold), because the gate then trips once the timer is one pfet threshold below VDD, and that swing is largest at ss_cold, where the current is smallest. The NAND now has a strong nfet stack (1 µm, L = 0.15 µm) and weak pfets (0.42 µm by 1 µm), so it trips near the nfet threshold (0.5 V at ss_cold, 0.63 V at tt). The swing to the trip point is then largest at the high supply, where the current is largest, and the spread falls to about 1.9. These figures come from runs of the preamp (for its bias) and the detector's schematic, with 20 µs of clock at 40 and 60 % duty before each stop, in a deck that is not kept as a bench.
+
+## Clock-loss detector: timeout lengthened by its wiring
+The first drawn detector, with 140 nA sinks and 1.5 µm by 2 µm capacitors, timed out after 320 ns at tt, 492 ns at ss_cold and 248 ns at ff_hot on the extracted core, against 244, 366 and 190 ns on the schematic, because each timer carries about 9 fF of wiring (`signoff run signoff/core.toml` on the first layout over commit 3c723d3). The sinks are now 1.55 µm wide (about 155 nA at tt). Moving the recharge pfets beside the clock stage (see below) lengthened the timers' tracks to 11 fF, and the capacitors are now 1.3 µm wide. The timeout on the extracted core is 283 to 291 ns at tt, 433 to 441 ns at ss_cold and 221 to 228 ns at ff_hot, and the least timer level with the clock running stays more than 1 V above the level at which lost sets (`signoff run signoff/core.toml` on commit b800e9a).
+
+## Clock-loss detector: power of the clock stage's wiring
+The detector draws 0.91 µW from VDD at tt with the clock running on its schematic (two sinks and the clock stage, leaf run at 50 % duty). On the first extracted core it drew about 2.0 µW, at the 2 µW limit. The recharge pfets sat at the far end of the rows from the clock stage, so clk_b and clk_copy carried 8.8 and 7.6 fF of wiring, with 1.6 fF between them, and they switch in opposite directions. The recharge pfets now sit beside the clock stage, and the two nets carry 6.6 and 4.9 fF. The power on the extracted core is taken as the supply current with the clock running less that after the clock stopped low, plus the one sink that still draws then: 1.79 µW at tt (a deck that is not kept, on commit b800e9a).
+
+## Clockstop row timed the clock-loss detector
+Once lost gated the latch's output, the clockstop bench read BO_N falling 0.28 µs after the stop at tt, against the row's 18 µs minimum, since that row times the strobe watchdog (`signoff sim signoff/huastep.toml clockstop` at tt on commit 6abf7cb). The bench now times the watchdog on its own output, alive, and checks that BO_N is held low from 1 µs after the stop. signoff maps a probe written as in the schematic only one level down, so the bench names the net as the extraction does (xdut.xcore.xlatch_alive), as the preamp bench does for the tail. The watchdog's timeout is 61.4 to 62.4 µs at tt, as before (same command on commit 5645e3f).
+
+## Bench: a parameter named sgn
+In the detector's first leaf deck the restarted clock's polarity was a parameter named sgn, which ngspice reads as its sign function, and the clock source came out at 0 V: the clock never restarted and lost never cleared. The parameter is now named polarity. The same deck stopped with a timestep too small at an edge of its ready source until the maximum step was set to 2 ns, which the clockloss bench also sets.

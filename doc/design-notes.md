@@ -131,7 +131,7 @@ The first drawn detector, with 140 nA sinks and 1.5 µm by 2 µm capacitors, tim
 The detector draws 0.91 µW from VDD at tt with the clock running on its schematic (two sinks and the clock stage, leaf run at 50 % duty). On the first extracted core it drew about 2.0 µW, at the 2 µW limit. The recharge pfets sat at the far end of the rows from the clock stage, so clk_b and clk_copy carried 8.8 and 7.6 fF of wiring, with 1.6 fF between them, and they switch in opposite directions. The recharge pfets now sit beside the clock stage, and the two nets carry 6.6 and 4.9 fF. The power on the extracted core is taken as the supply current with the clock running less that after the clock stopped low, plus the one sink that still draws then: 1.79 µW at tt (a deck that is not kept, on commit b800e9a).
 
 ## Clockstop row timed the clock-loss detector
-Once lost gated the latch's output, the clockstop bench read BO_N falling 0.28 µs after the stop at tt, against the row's 18 µs minimum, since that row times the strobe watchdog (`signoff sim signoff/huastep.toml clockstop` at tt on commit 6abf7cb). The bench now times the watchdog on its own output, alive, and checks that BO_N is held low from 1 µs after the stop. signoff did not map that probe written as in the schematic (xdut.xcore.xlatch.alive) onto the extraction of the whole monitor, so the bench names the net as the extraction does (xdut.xcore.xlatch_alive), as the preamp bench does for the tail. The watchdog's timeout is 61.4 to 62.4 µs at tt, as before (same command on commit 5645e3f).
+Once lost gated the latch's output, the clockstop bench read BO_N falling 0.28 µs after the stop at tt, against the row's 18 µs minimum, since that row times the strobe watchdog through BO_N (`signoff sim signoff/huastep.toml clockstop` at tt on commit 6abf7cb). A stopped clock is now the clock-loss detector's case, and the watchdog is left with the case that only it catches: a strobe that sticks while the clock runs. The strobestuck bench holds the strobe wire low or high with the clock running, checks that lost stays clear, and times BO_N (row watchdog_delay, 62.3 µs at tt with the strobe held high, `signoff sim` on commit 7dad8fc). The clock stops themselves are the restart bench's.
 
 ## Bench: a parameter named sgn
 In the detector's first leaf deck the restarted clock's polarity was a parameter named sgn, which ngspice reads as its sign function, and the clock source came out at 0 V: the clock never restarted and lost never cleared. The parameter is now named polarity. The same deck stopped with a timestep too small at an edge of its ready source until the maximum step was set to 2 ns, which the clockloss bench also sets.

@@ -513,11 +513,11 @@ def gather(run, substitutes, waves, noise):
     figures["hold_fine"] = by_corner(lines, "modechange_hold_fine")
     figures["fine_hold"] = {phase: by_corner(lines, "powerup_fine_hold", phase=phase) for phase in (0, 0.37, 0.71)}
     figures["watchdog"] = {stuck: by_corner(lines, "watchdog_delay", stuck=stuck) for stuck in (0, 1)}
-    figures["restart_assert"] = {mode: by_corner(lines, "restart_assert", fastmode=mode, stopcase=2) for mode in (0, 1)}
+    figures["restart_assert"] = by_corner(lines, "restart_assert", fastmode=1, stopcase=2)
     figures["restart_release_fast"] = by_corner(lines, "restart_release_fast", fastmode=1, stopcase=2)
-    figures["restart_release_fine"] = by_corner(lines, "restart_release_fine", fastmode=0, stopcase=2)
-    figures["restart_hold"] = {(mode, stop): by_corner(lines, "restart_hold", fastmode=mode, stopcase=stop)
-                               for mode in (0, 1) for stop in (0, 1)}
+    figures["restart_release_fine"] = by_corner(lines, "restart_release_fine", corners=["tt"], fastmode=0, stopcase=2)
+    figures["restart_hold"] = {**{(1, stop): by_corner(lines, "restart_hold", fastmode=1, stopcase=stop) for stop in (0, 1)},
+                               (0, 1): by_corner(lines, "restart_hold_fine", fastmode=0, stopcase=1)}
 
     # offset: the judged sigma, and the samples behind it from each run's log
     figures["offset_sigma"], figures["offset_samples"] = {}, {}
@@ -750,16 +750,15 @@ def document(figures, plot_names):
                  "fast mode", f["to_fast"], "µs", netlist["modechange"]),
             row3("Flag delay after a change to fine mode", "CODE 176, as above; BO_N asserts at the first fine "
                  "decision", f["to_fine"], "µs", netlist["modechange"]),
-            row3("Clock stop to BO_N low", "CODE 176, VMON 100 mV above the threshold, CLK stopped low: from the "
-                 "last clock edge, the worse of fine and fast mode",
-                 {c: max(f["restart_assert"][mode][c] for mode in (0, 1)) for c in CORNERS}, "µs", netlist["restart"]),
+            row3("Clock stop to BO_N low", "CODE 176, fast mode, VMON 100 mV above the threshold, CLK stopped low: "
+                 "from the last clock edge", f["restart_assert"], "µs", netlist["restart"]),
             row3("Clock restart to BO_N high, fast mode", "as above, after a 10 µs stop",
                  f["restart_release_fast"], "µs", netlist["restart"]),
-            row3("Clock restart to BO_N high, fine mode", "as above", f["restart_release_fine"], "µs",
-                 netlist["restart"]),
+            ["Clock restart to BO_N high, fine mode", "as above, tt", "", fmt(f["restart_release_fine"]["tt"]), "",
+             "µs", netlist["restart"]],
             row3("Comparator margin after a clock restart", "CODE 176, VMON 28.1 mV below the threshold, CLK "
-                 "stopped 10 µs low or 150 µs high in either mode: vdac less vdiv at VMON at the first decisions "
-                 "after `ready` returns, the least of the four cases",
+                 "stopped 10 µs low or 150 µs high in fast mode, or 150 µs high in fine mode: vdac less vdiv at "
+                 "VMON at the first decisions after `ready` returns, the least of the three cases",
                  {c: min(f["restart_hold"][case][c] for case in f["restart_hold"]) for c in CORNERS}, "mV",
                  netlist["restart"]),
             row3("Strobe watchdog timeout", "fast mode, code 22, CLK running, the strobe wire held low or high: "

@@ -627,6 +627,7 @@ DIAGRAM = """\
    (SystemVerilog)   fast ──────────────────────────────┘                                       │
                      strobe, ready ─────────────────────────────────────────────────→ latch     │
                      dec ←───────────────────────────────────────────────────────────────────────┘
+                     lost ←─[clock-loss detector]─ CLK        lost → latch's output gate
 ```"""
 
 PINS = [

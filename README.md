@@ -11,9 +11,10 @@ huastep is a programmable brown-out monitor for the 3.3 V analog rail (VMON) of 
    (SystemVerilog)   fast ──────────────────────────────┘                                       │
                      strobe, ready ─────────────────────────────────────────────────→ latch     │
                      dec ←───────────────────────────────────────────────────────────────────────┘
+                     lost ←─[clock-loss detector]─ CLK        lost → latch's output gate
 ```
 
-The driver, filter, preamp and latch, with a 3.4 pF MIM hold capacitor on vdiv, form the core, one drawn and extracted cell; the divider stays a schematic and the modulator is logic.
+The driver, filter, preamp, latch and clock-loss detector, with a 3.4 pF MIM hold capacitor on vdiv, form the core, one drawn and extracted cell; the divider stays a schematic and the modulator is logic.
 
 ## Results
 
@@ -107,7 +108,7 @@ The project needs the sign-off command `signoff`, installed on the machine, besi
 
 ## Layout
 
-The core is one Magic cell drawn by layout/core.tcl on the kit's device generators: the DAC region (driver, transmission gate, the filter's 32-unit res_high_po array with a dummy at each end, six MIM units) on the west, the comparator region (the preamp pair as eight fingers in a common-centroid ABBA row with end dummies, interdigitated loads, tail and bias in one row, the nine-unit bias resistor, the StrongARM drawn mirror-symmetric with its outputs between shields, the strobe watchdog's two rows and its MIM capacitor below the latch, the first vdiv hold unit with VSS on both sides of the vdiv wire) on the east, and the second vdiv hold unit above the DAC region. It measures 218.5 × 164.4 µm. `python scripts/layout_png.py` with KLayout's Python module writes doc/core_layout.png.
+The core is one Magic cell drawn by layout/core.tcl on the kit's device generators: the DAC region (driver, transmission gate, the filter's 32-unit res_high_po array with a dummy at each end, six MIM units) on the west, the comparator region (the preamp pair as eight fingers in a common-centroid ABBA row with end dummies, interdigitated loads, tail and bias in one row, the nine-unit bias resistor, the StrongARM drawn mirror-symmetric with its outputs between shields, the strobe watchdog's two rows and its MIM capacitor below the latch, the clock-loss detector above it with its clock brought straight down from the north edge, the first vdiv hold unit with VSS on both sides of the vdiv wire) on the east, and the second vdiv hold unit above the DAC region. It measures 218.5 × 164.4 µm. `python scripts/layout_png.py` with KLayout's Python module writes doc/core_layout.png.
 
 ![core layout](doc/core_layout.png)
 
@@ -115,7 +116,7 @@ The core is one Magic cell drawn by layout/core.tcl on the kit's device generato
 
 | folder | content |
 |---|---|
-| blocks/ | the five leaf blocks (divider, driver, filter, preamp, latch with the strobe watchdog), one hand-written SPICE subcircuit each; core.spice, the drawn core (driver, filter, preamp, latch, vdiv hold capacitor); huastep.spice, the divider and the core |
+| blocks/ | the leaf blocks (divider, driver, filter, preamp, latch with the strobe watchdog, clock-loss detector), one hand-written SPICE subcircuit each; core.spice, the drawn core (driver, filter, preamp, latch, clock-loss detector, vdiv hold capacitor); huastep.spice, the divider and the core |
 | rtl/ | the modulator (ddpm_mod.sv) and its d_cosim wrapper |
 | bench/ | ngspice testbenches, the whole-monitor fixture that they include, and the crossings' configuration |
 | layout/ | the Magic script of the core |

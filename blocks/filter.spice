@@ -7,10 +7,12 @@ xmp2 fastp fastb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29
 xmn2 fastp fastb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * tg at the driver end, where its terminals sit at 0 v or vref
 * nfet passes 0 v with vgs = vdd; l = 0.5 keeps off-leakage low at ff, 85 C
-xmn3 in fastp mid vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* mid takes charge from c_f each time the gate opens, so it gets the gate's smaller side:
+* the nfet's one strip and the pfet's middle strip, and a gate no wider than ron needs
+xmn3 in fastp mid vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 * lvt pfet in an n-well at vref passes vref; its gate at vdd > vref turns it hard off
-xmp3 in fastb mid vref sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-* r_sw: 27 units of 100 kohm, 90 % of r_f
+xmp3 in fastb mid vref sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 nf=2 ad=1.74 as=0.87 pd=13.16 ps=6.58
+* r_sw: 25 units of 100 kohm
 * 0.35 um is the narrowest drawable res_high_po; matching only sets tau here
 xrs1  in  s1  vss sky130_fd_pr__res_high_po_0p35 l=100
 xrs2  s1  s2  vss sky130_fd_pr__res_high_po_0p35 l=100
@@ -36,13 +38,14 @@ xrs21 s20 s21 vss sky130_fd_pr__res_high_po_0p35 l=100
 xrs22 s21 s22 vss sky130_fd_pr__res_high_po_0p35 l=100
 xrs23 s22 s23 vss sky130_fd_pr__res_high_po_0p35 l=100
 xrs24 s23 s24 vss sky130_fd_pr__res_high_po_0p35 l=100
-xrs25 s24 s25 vss sky130_fd_pr__res_high_po_0p35 l=100
-xrs26 s25 s26 vss sky130_fd_pr__res_high_po_0p35 l=100
-xrs27 s26 mid vss sky130_fd_pr__res_high_po_0p35 l=100
-* r_keep: 3 units, 10 % of r_f, sets tau_fast with c_f
+xrs25 s24 mid vss sky130_fd_pr__res_high_po_0p35 l=100
+* r_keep: 2 1/3 units (two, then three in parallel) sets tau_fast with c_f
+* 3 units gave 4.4 us at ff, 1.98 V, 85 C with r and c high; 2 units would take ff_hot under 2 us
 xrk1 mid k1   vss sky130_fd_pr__res_high_po_0p35 l=100
 xrk2 k1  k2   vss sky130_fd_pr__res_high_po_0p35 l=100
 xrk3 k2  vdac vss sky130_fd_pr__res_high_po_0p35 l=100
+xrk4 k2  vdac vss sky130_fd_pr__res_high_po_0p35 l=100
+xrk5 k2  vdac vss sky130_fd_pr__res_high_po_0p35 l=100
 * c_f = 10.2 pF as six 1.7 pF mim units; 30 um is the largest drawable unit
 xc1 vdac vss sky130_fd_pr__cap_mim_m3_1 w=29 l=29
 xc2 vdac vss sky130_fd_pr__cap_mim_m3_1 w=29 l=29

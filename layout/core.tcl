@@ -49,33 +49,39 @@ proc draw_core_dac {} {
     # devices: pfets on top (gates down, ring tied at top), nfets below (gates up, ring tied at bottom)
     set pfet {topc 0 botc 1 viagt 100}
     set nfet {topc 1 botc 0 viagb 100}
-    set xF1 2.2; set xF2 4.23; set xS 6.26; set xO 11.4; set xT 15.7
+    set xF1 2.2; set xF2 4.23; set xS 6.26; set xG 9.9; set xO 14.5; set xN1 12.9; set xN2 14.93
     # fast -> fastb -> fastp, tg control on vdd
     apply $dev fmp1 sky130_fd_pr__pfet_01v8 $xF1 [expr {$Yr-1.455}] w 1 l 0.15 nf 1 {*}$pfet
     apply $dev fmn1 sky130_fd_pr__nfet_01v8 $xF1 [expr {$Yn+0.88}] w 0.5 l 0.15 nf 1 {*}$nfet
     apply $dev fmp2 sky130_fd_pr__pfet_01v8 $xF2 [expr {$Yr-1.455}] w 1 l 0.15 nf 1 {*}$pfet
     apply $dev fmn2 sky130_fd_pr__nfet_01v8 $xF2 [expr {$Yn+0.88}] w 0.5 l 0.15 nf 1 {*}$nfet
-    # driver input stage on vdd
-    apply $dev dmp1 sky130_fd_pr__pfet_01v8 $xS [expr {$Yr-1.955}] w 2 l 0.15 nf 1 {*}$pfet
-    apply $dev dmn1 sky130_fd_pr__nfet_01v8 $xS [expr {$Yn+1.63}] w 2 l 0.15 nf 1 {*}$nfet
-    # driver output stage: pfet in the vref well, 1.33 um from the vdd well
-    apply $dev dmp2 sky130_fd_pr__pfet_01v8_lvt $xO [expr {$Yr-2.355}] w 2 l 0.35 nf 6 {*}$pfet
-    apply $dev dmn2 sky130_fd_pr__nfet_01v8 $xO [expr {$Yn+0.98}] w 0.7 l 0.15 nf 1 {*}$nfet
-    # transmission gate, pfet sharing the vref well
-    apply $dev tmp3 sky130_fd_pr__pfet_01v8_lvt $xT [expr {$Yr-3.355}] w 4 l 0.5 nf 2 {*}$pfet
-    apply $dev tmn3 sky130_fd_pr__nfet_01v8 $xT [expr {$Yn+1.63}] w 2 l 0.5 nf 1 {*}$nfet
+    # pgate inverter on vdd
+    apply $dev dmp1 sky130_fd_pr__pfet_01v8 $xS [expr {$Yr-2.455}] w 3 l 0.15 nf 1 {*}$pfet
+    apply $dev dmn1 sky130_fd_pr__nfet_01v8 $xS [expr {$Yn+2.63}] w 4 l 0.15 nf 1 {*}$nfet
+    # ngate inverter on vref, its pfet in the vref well 1.43 um from the vdd well
+    set ypG [expr {$Yr-1.705}]
+    set ynG [expr {$Yn+1.13}]
+    apply $dev dmp3 sky130_fd_pr__pfet_01v8_lvt $xG $ypG w 0.7 l 0.35 nf 1 {*}$pfet
+    apply $dev dmn3 sky130_fd_pr__nfet_01v8 $xG $ynG w 1 l 0.15 nf 1 {*}$nfet
+    # output stage: pfet in the same well, two single-finger nfets
+    set ypO [expr {$Yr-2.48}]
+    set ynO [expr {$Yn+1.93}]
+    apply $dev dmp2 sky130_fd_pr__pfet_01v8_lvt $xO $ypO w 2.25 l 0.35 nf 8 {*}$pfet
+    apply $dev dmn2a sky130_fd_pr__nfet_01v8_lvt $xN1 $ynO w 2.6 l 0.15 nf 1 {*}$nfet
+    apply $dev dmn2b sky130_fd_pr__nfet_01v8_lvt $xN2 $ynO w 2.6 l 0.15 nf 1 {*}$nfet
+    apply $rect nwell 11.0 [expr {$ypG-1.27}] 11.2 [expr {$ypG+1.27}]
 
     # vdd pfet rings into the rail; vss strap down the west edge
     apply $rect metal1 1.3 [expr {$Yr-0.4}] 7.2 [expr {$Yr+0.1}]
     apply $rect metal1 0 0 1.0 [expr {$Yn+0.115}]
-    # vref ring tops joined
-    apply $rect metal1 13.8 [expr {$Yr-0.815}] 14.45 [expr {$Yr-0.585}]
+    # vref rings joined
+    apply $rect metal1 10.7 [expr {$Yr-0.815}] 11.5 [expr {$Yr-0.585}]
 
     # inverter columns: p centre yp, n centre yn, strip ends and pads as the generator draws them
     foreach {x yp pb pp yn nt np} [list \
             $xF1 [expr {$Yr-1.455}] -0.32 -0.525 [expr {$Yn+0.88}] 0.095 0.255 \
             $xF2 [expr {$Yr-1.455}] -0.32 -0.525 [expr {$Yn+0.88}] 0.095 0.255 \
-            $xS  [expr {$Yr-1.955}] -0.82 -1.025 [expr {$Yn+1.63}] 0.845 1.005] {
+            $xS  [expr {$Yr-2.455}] -1.32 -1.525 [expr {$Yn+2.63}] 1.845 2.005] {
         apply $rect metal1 [expr {$x-0.145}] [expr {$yn+$np}] [expr {$x+0.145}] [expr {$yp+$pp}]
         apply $rect metal1 [expr {$x-0.335}] [expr {$yp+$pb+0.9}] [expr {$x-0.105}] [expr {$Yr-0.3}]
         apply $rect metal1 [expr {$x-0.335}] $Yn [expr {$x-0.105}] [expr {$yn+$nt-0.4}]
@@ -84,48 +90,33 @@ proc draw_core_dac {} {
         apply $rect metal2 [expr {$x+0.09}] [expr {$yn+$nt-0.385}] [expr {$x+0.35}] [expr {$yp+$pb+0.385}]
     }
 
-    # output inverter: six gates barred, vref sources up to the ring, drains on a met2 bar
-    set yp [expr {$Yr-2.355}]
-    set yn [expr {$Yn+0.98}]
-    apply $rect metal1 [expr {$xO-1.755}] [expr {$yp-1.255}] [expr {$xO+1.755}] [expr {$yp-1.025}]
-    apply $rect metal1 [expr {$xO-0.145}] [expr {$yn+0.355}] [expr {$xO+0.145}] [expr {$yp-1.025}]
-    foreach k {0 2 4 6} {
-        set x [expr {$xO+($k-3)*0.64}]
-        apply $rect metal1 [expr {$x-0.115}] [expr {$yp+1.0}] [expr {$x+0.115}] [expr {$Yr-0.7}]
-    }
-    foreach k {1 3 5} {
-        apply $via via1 [expr {$xO+($k-3)*0.64}] [expr {$yp-0.595}]
-    }
-    apply $rect metal2 [expr {$xO-1.44}] [expr {$yp-0.755}] [expr {$xO+1.44}] [expr {$yp-0.435}]
-    apply $rect metal1 [expr {$xO-0.335}] $Yn [expr {$xO-0.105}] [expr {$yn-0.1}]
-    apply $via via1 [expr {$xO+0.22}] [expr {$yn-0.03}]
-    apply $rect metal2 [expr {$xO+0.09}] [expr {$yn-0.19}] [expr {$xO+0.35}] [expr {$yp-0.435}]
+    # ngate column: the lvt pfet's strips sit 0.1 um further out than at l = 0.15
+    apply $rect metal1 [expr {$xG-0.145}] [expr {$ynG+0.505}] [expr {$xG+0.145}] [expr {$ypG-0.375}]
+    apply $rect metal1 [expr {$xG-0.435}] [expr {$ypG+0.4}] [expr {$xG-0.205}] [expr {$ypG+1.0}]
+    apply $rect metal1 [expr {$xG-0.335}] $Yn [expr {$xG-0.105}] [expr {$ynG-0.3}]
+    apply $via via1 [expr {$xG+0.32}] [expr {$ypG+0.18}]
+    apply $via via1 [expr {$xG+0.22}] [expr {$ynG-0.155}]
+    apply $rect metal2 [expr {$xG+0.06}] [expr {$ynG-0.355}] [expr {$xG+0.48}] [expr {$ypG+0.38}]
+    # ngate along the top of the output nfets to their gate pads
+    apply $rect metal2 [expr {$xG+0.06}] [expr {$ynO+1.26}] 11.76 [expr {$ynO+1.58}]
+    apply $via via1 11.6 [expr {$ynO+1.42}]
+    apply $rect metal1 11.44 [expr {$ynO+1.305}] [expr {$xN2+0.145}] [expr {$ynO+1.535}]
 
-    # transmission gate: dds on the pfet's middle strip and the nfet's left strip
-    set yp [expr {$Yr-3.355}]
-    set yn [expr {$Yn+1.63}]
-    apply $rect metal1 13.95 [expr {$yp-2.255}] [expr {$xT+0.625}] [expr {$yp-2.025}]
-    apply $via via1 14.1 [expr {$yp-2.14}]
-    apply $rect metal2 13.3 [expr {$yp-2.3}] 14.26 [expr {$yp-1.98}]
-    apply $via via2 13.5 [expr {$yp-2.14}]
-    apply $rect metal1 14.34 [expr {$yn+1.005}] [expr {$xT+0.23}] [expr {$yn+1.235}]
-    apply $via via1 14.5 [expr {$yn+1.12}]
-    apply $rect metal2 13.7 [expr {$yn+0.96}] 14.66 [expr {$yn+1.28}]
-    apply $via via2 13.9 [expr {$yn+1.12}]
-    # mid: outer pfet strips at their top, right nfet strip, both to the met3 riser at x = 18
-    apply $via via1 [expr {$xT-0.79}] [expr {$yp+1.955}]
-    apply $via via1 [expr {$xT+0.79}] [expr {$yp+1.955}]
-    apply $rect metal2 [expr {$xT-0.95}] [expr {$yp+1.795}] 18.2 [expr {$yp+2.115}]
-    apply $via via2 18.0 [expr {$yp+1.955}]
-    apply $via via1 [expr {$xT+0.395}] [expr {$yn+0.62}]
-    apply $rect metal2 [expr {$xT+0.235}] [expr {$yn+0.46}] 18.2 [expr {$yn+0.78}]
-    apply $via via2 18.0 [expr {$yn+0.62}]
-    # dds: pfet middle strip, nfet left strip, output inverter, filter input
-    apply $via via1 $xT [expr {$yp-1.595}]
-    apply $via via1 [expr {$xT-0.395}] [expr {$yn+0.62}]
-    set yd [expr {$Yr-7.4}]
-    apply $rect metal2 [expr {$xT-0.13}] [expr {$yd-0.15}] [expr {$xT+0.13}] [expr {$yp-1.435}]
-    apply $rect metal2 [expr {$xT-0.525}] [expr {$yn+0.46}] [expr {$xT-0.265}] [expr {$yd+0.15}]
+    # output stage: eight gates barred, vref sources up to the ring, drains on a met2 bar
+    apply $rect metal1 [expr {$xO-2.395}] [expr {$ypO-1.38}] [expr {$xO+2.395}] [expr {$ypO-1.15}]
+    foreach k {0 2 4 6 8} {
+        set x [expr {$xO+($k-4)*0.64}]
+        apply $rect metal1 [expr {$x-0.115}] [expr {$ypO+1.2}] [expr {$x+0.115}] [expr {$ypO+1.75}]
+    }
+    foreach k {1 3 5 7} {
+        apply $via via1 [expr {$xO+($k-4)*0.64}] [expr {$ypO-0.6}]
+    }
+    apply $rect metal2 [expr {$xO-2.08}] [expr {$ypO-0.76}] [expr {$xO+2.08}] [expr {$ypO-0.44}]
+    foreach x [list $xN1 $xN2] {
+        apply $rect metal1 [expr {$x-0.335}] $Yn [expr {$x-0.105}] [expr {$ynO-1.15}]
+        apply $via via1 [expr {$x+0.22}] [expr {$ynO+0.92}]
+        apply $rect metal2 [expr {$x+0.06}] [expr {$ynO+0.72}] [expr {$x+0.38}] [expr {$ypO-0.44}]
+    }
 
     # ddpm filter resistors: 30 units and a dummy at each end, one ring
     set xA 19.5
@@ -135,12 +126,12 @@ proc draw_core_dac {} {
     set xp {}
     for {set i 0} {$i < 32} {incr i} {lappend xp [expr {$xA+0.74+0.83*$i}]}
     set x1 [lindex $xp 1]
-    set x27 [lindex $xp 27]
+    set x25 [lindex $xp 25]
     set x30 [lindex $xp 30]
     # vss strip under the nfets, into the array ring
     apply $rect metal1 0 [expr {$Yn-0.5}] [expr {$xA+0.25}] [expr {$Yn+0.115}]
-    # series chain, in at the top of unit 1: joins alternate bottom, top
-    for {set k 1} {$k < 30} {incr k} {
+    # r_sw (units 1 to 25) and r_keep's series units (26, 27): joins alternate bottom, top
+    for {set k 1} {$k < 27} {incr k} {
         set xa [expr {[lindex $xp $k]-0.125}]
         set xb [expr {[lindex $xp [expr {$k+1}]]+0.125}]
         if {$k % 2} {
@@ -149,6 +140,9 @@ proc draw_core_dac {} {
             apply $rect metal1 $xa [expr {$yA+51.5}] $xb [expr {$yA+52.05}]
         }
     }
+    # r_keep's parallel units 28 to 30: bottoms joined to unit 27, tops to vdac
+    apply $rect metal1 [expr {[lindex $xp 27]-0.125}] [expr {$yA-52.05}] [expr {$x30+0.125}] [expr {$yA-51.5}]
+    apply $rect metal1 [expr {[lindex $xp 28]-0.125}] [expr {$yA+51.5}] [expr {$x30+0.125}] [expr {$yA+52.05}]
     # dummies to the ring, ring to vss
     foreach s {1 -1} {
         apply $rect metal1 [expr {$xA-0.1}] [expr {$yA+$s*51.0}] [expr {[lindex $xp 0]+0.125}] [expr {$yA+$s*51.5}]
@@ -156,22 +150,44 @@ proc draw_core_dac {} {
     }
     apply $rect metal1 [expr {$xA-0.25}] 1.5 [expr {$xA+0.25}] 3.0
     apply $rect metal1 [expr {$xA+26.96}] 1.5 [expr {$xA+27.46}] 3.0
-    # dds in at the top of unit 1, on met2 over the mid riser
-    apply $rect metal2 [expr {$xO+0.09}] [expr {$yd-0.15}] [expr {$x1+0.13}] [expr {$yd+0.15}]
+    # dds from the output drains to the top of unit 1, and down the met3 riser at x = 18
+    set yd [expr {$Yr-7.4}]
+    apply $rect metal2 [expr {$xN1+0.06}] [expr {$yd-0.15}] [expr {$x1+0.13}] [expr {$yd+0.15}]
     apply $rect metal2 [expr {$x1-0.13}] [expr {$yd-0.15}] [expr {$x1+0.13}] [expr {$yA+50.66}]
     apply $via via1 $x1 [expr {$yA+50.5}]
-    # mid from the bottom of unit 27 on met3
-    apply $via via1 $x27 [expr {$yA-50.5}]
-    apply $rect metal2 [expr {$x27-0.8}] [expr {$yA-50.66}] [expr {$x27+0.16}] [expr {$yA-50.34}]
-    apply $via via2 [expr {$x27-0.6}] [expr {$yA-50.5}]
-    apply $rect metal3 17.8 [expr {$yA-50.7}] [expr {$x27-0.4}] [expr {$yA-50.3}]
-    apply $rect metal3 17.8 [expr {$yA-50.7}] 18.2 [expr {$Yr-1.2}]
+    apply $via via2 18.0 $yd
+    apply $rect metal3 17.8 5.65 18.2 [expr {$yd+0.25}]
     # vdac out of the top of unit 30
     apply $via via1 $x30 [expr {$yA+50.5}]
     apply $rect metal2 [expr {$x30-0.16}] [expr {$yA+50.34}] 48.6 [expr {$yA+50.66}]
 
-    # tg control and driver wiring in the gap between the rows
-    # fast in, fastb to the second inverter and the tg pfet, fastp to the tg nfet
+    # transmission gate below the rows, beside the bottom of unit 25, so mid stays short
+    set xTn 12.0; set yTn 3.1; set xTp 15.6; set yTp 5.0
+    apply $dev tmn3 sky130_fd_pr__nfet_01v8 $xTn $yTn w 1.5 l 0.5 nf 1 topc 1 botc 0 viagb 100
+    apply $dev tmp3 sky130_fd_pr__pfet_01v8_lvt $xTp $yTp w 3 l 0.5 nf 2 topc 1 botc 0 viagb 100
+    # dds: nfet left strip, pfet outer strips, riser
+    apply $via via1 [expr {$xTn-0.395}] [expr {$yTn-0.2}]
+    apply $rect metal2 [expr {$xTn-0.555}] [expr {$yTn-0.4}] [expr {$xTn-0.235}] [expr {$yTp+1.06}]
+    apply $rect metal2 [expr {$xTn-0.555}] [expr {$yTp+0.74}] 18.23 [expr {$yTp+1.06}]
+    apply $via via1 [expr {$xTp-0.79}] [expr {$yTp+0.9}]
+    apply $via via1 [expr {$xTp+0.79}] [expr {$yTp+0.9}]
+    apply $via via2 18.0 [expr {$yTp+0.9}]
+    # mid: nfet right strip, pfet middle strip, then met3 to the bottom of unit 25
+    set ym [expr {$yA-50.5}]
+    apply $via via1 [expr {$xTn+0.395}] [expr {$yTn+0.35}]
+    apply $rect metal2 [expr {$xTn+0.235}] [expr {$yTn+0.15}] [expr {$xTn+0.555}] [expr {$ym+0.16}]
+    apply $rect metal2 [expr {$xTn+0.235}] [expr {$ym-0.16}] [expr {$xTp+0.16}] [expr {$ym+0.16}]
+    apply $via via1 $xTp $ym
+    apply $via via2 $xTp $ym
+    apply $rect metal3 [expr {$xTp-0.23}] [expr {$ym-0.2}] [expr {$x25-0.4}] [expr {$ym+0.2}]
+    apply $via via2 [expr {$x25-0.6}] $ym
+    apply $rect metal2 [expr {$x25-0.8}] [expr {$ym-0.16}] [expr {$x25+0.16}] [expr {$ym+0.16}]
+    apply $via via1 $x25 $ym
+    # gates: pfet pads barred
+    apply $rect metal1 [expr {$xTp-0.625}] [expr {$yTp+1.525}] [expr {$xTp+0.625}] [expr {$yTp+1.755}]
+
+    # tg control down the west side in met3: fastb at y = 7.6 to the pfet, fastp at y = 8.6 to the nfet
+    # fast in, fastb to the second inverter
     apply $via via1 [expr {$xF1-0.55}] [expr {$Yr-6.5}]
     apply $rect metal1 [expr {$xF1-0.71}] [expr {$Yr-6.66}] [expr {$xF1+0.145}] [expr {$Yr-6.34}]
     apply $rect metal2 [expr {$xF1-0.68}] [expr {$Yr-6.66}] [expr {$xF1-0.42}] $H
@@ -179,19 +195,50 @@ proc draw_core_dac {} {
     apply $via via1 3.64 [expr {$Yr-7.5}]
     apply $rect metal1 3.48 [expr {$Yr-7.66}] [expr {$xF2+0.145}] [expr {$Yr-7.34}]
     apply $via via2 [expr {$xF1+0.22}] [expr {$Yr-5.495}]
-    apply $rect metal3 [expr {$xF1+0.02}] [expr {$Yr-5.695}] 13.7 [expr {$Yr-5.295}]
+    apply $rect metal3 [expr {$xF1+0.02}] 7.4 [expr {$xF1+0.42}] [expr {$Yr-5.295}]
+    apply $rect metal3 [expr {$xF1+0.02}] 7.4 [expr {$xTp+0.23}] 7.8
+    apply $via via2 $xTp 7.6
+    apply $via via1 $xTp 7.6
+    apply $rect metal1 [expr {$xTp-0.16}] [expr {$yTp+1.525}] [expr {$xTp+0.16}] 7.8
     apply $via via2 [expr {$xF2+0.22}] [expr {$Yr-8.25}]
-    apply $rect metal3 [expr {$xF2+0.02}] [expr {$Yr-8.45}] 14.1 [expr {$Yr-8.05}]
-    # stream in, inb to the output stage
-    apply $via via1 [expr {$xS-0.55}] [expr {$Yr-6.5}]
-    apply $rect metal1 [expr {$xS-0.71}] [expr {$Yr-6.66}] [expr {$xS+0.145}] [expr {$Yr-6.34}]
-    apply $rect metal2 [expr {$xS-0.68}] [expr {$Yr-6.66}] [expr {$xS-0.42}] $H
-    apply $rect metal2 [expr {$xS+0.09}] [expr {$Yr-7.16}] 10.96 [expr {$Yr-6.84}]
-    apply $via via1 10.8 [expr {$Yr-7.0}]
-    apply $rect metal1 10.64 [expr {$Yr-7.16}] [expr {$xO+0.145}] [expr {$Yr-6.84}]
-    # vref in on the output stage ring
-    apply $via via1 $xO [expr {$Yr-0.7}]
-    apply $rect metal2 [expr {$xO-0.15}] [expr {$Yr-0.86}] [expr {$xO+0.15}] $H
+    apply $rect metal3 [expr {$xF2+0.02}] 8.4 [expr {$xF2+0.42}] [expr {$Yr-8.05}]
+    apply $rect metal3 [expr {$xF2+0.02}] 8.4 [expr {$xTn+0.23}] 8.8
+    apply $via via2 $xTn 8.6
+    apply $via via1 $xTn 8.6
+    apply $rect metal1 [expr {$xTn-0.16}] [expr {$yTn+0.755}] [expr {$xTn+0.16}] 8.8
+    # stream in to both gate columns, pgate on met3 to the output pfet's gate bar
+    apply $via via1 [expr {$xS-0.55}] [expr {$Yr-5.2}]
+    apply $rect metal1 [expr {$xS-0.71}] [expr {$Yr-5.36}] [expr {$xG+0.145}] [expr {$Yr-5.04}]
+    apply $rect metal2 [expr {$xS-0.68}] [expr {$Yr-5.36}] [expr {$xS-0.42}] $H
+    set yg [expr {$ypO-1.365}]
+    apply $via via2 [expr {$xS+0.22}] $yg
+    apply $rect metal3 [expr {$xS+0.02}] [expr {$yg-0.2}] 12.5 [expr {$yg+0.2}]
+    apply $via via2 12.3 $yg
+    apply $via via1 12.3 $yg
+
+    # vref: port, met4 down the west side to the decoupling gate and the tg's well
+    apply $via via1 11.4 [expr {$Yr-0.7}]
+    apply $rect metal2 11.25 [expr {$Yr-0.86}] 11.55 $H
+    apply $via via2 11.4 [expr {$H-1.0}]
+    apply $via via3 11.4 [expr {$H-1.0}]
+    apply $rect metal3 11.1 [expr {$H-1.3}] 11.7 [expr {$H-0.7}]
+    apply $rect metal4 11.2 2.6 11.6 [expr {$H-0.75}]
+    apply $rect metal4 11.2 2.6 [expr {$xTp+0.25}] 3.1
+    foreach v {via1 via2 via3} {apply $via $v $xTp 2.85}
+    apply $rect metal3 [expr {$xTp-0.3}] 2.55 [expr {$xTp+0.3}] 3.15
+
+    # vref decoupling: 2 pF of gate, source and drain strips down to its ring, ring to the west strap
+    set xC 9.4; set yC 50.0
+    apply $dev cdec sky130_fd_pr__nfet_01v8 $xC $yC w 20 l 2 nf 6 topc 1 botc 0 viagb 100
+    foreach k {0 1 2 3 4 5 6} {
+        set x [expr {$xC+($k-3)*2.29}]
+        apply $rect metal1 [expr {$x-0.115}] [expr {$yC-10.6}] [expr {$x+0.115}] [expr {$yC-9.9}]
+    }
+    apply $rect metal1 0.5 [expr {$yC-10.745}] [expr {$xC-7.3}] [expr {$yC-10.515}]
+    apply $rect metal1 [expr {$xC-6.705}] [expr {$yC+10.005}] [expr {$xC+6.705}] [expr {$yC+10.235}]
+    apply $rect metal1 11.24 [expr {$yC+10.005}] 11.56 [expr {$yC+10.65}]
+    foreach v {via1 via2 via3} {apply $via $v 11.4 [expr {$yC+10.45}]}
+    apply $rect metal3 11.1 [expr {$yC+10.15}] 11.7 [expr {$yC+10.75}]
 
     # c_f: six mim units, right column mirrored so both bottom-plate straps face the gap
     set xL 63.0
@@ -230,7 +277,7 @@ proc draw_core_dac {} {
     foreach {name layer x1 y1 x2 y2} [list \
             stream metal2 [expr {$xS-0.68}] [expr {$H-0.5}] [expr {$xS-0.42}] $H \
             fast metal2 [expr {$xF1-0.68}] [expr {$H-0.5}] [expr {$xF1-0.42}] $H \
-            vref metal2 [expr {$xO-0.15}] [expr {$H-0.5}] [expr {$xO+0.15}] $H \
+            vref metal2 11.25 [expr {$H-0.5}] 11.55 $H \
             vdac metal2 [expr {$W-0.4}] 55.0 $W 55.4 \
             vdd metal1 0 $Yr $W $H \
             vss metal1 0 0 $W 2] {

@@ -26,7 +26,7 @@ vdivsrc divx 0 0.6
 rdiv divx vdiv 266.7k
 itest 0 vdac 0
 
-xcore vdiv vref stream fast 0 0 vdd bo_n dec vdac vdd 0 core
+xcore vdiv vref stream fast 0 0 vdd bo_n dec vdac 0 lost vdd 0 core
 
 .save v(xcore.dds) v(xcore.xfilter_mid) v(vdac) v(vref) v(stream) i(vrefsrc)
 .control

@@ -215,7 +215,15 @@ monitor; project rows are its own, beyond the specification's.
      - Opening the transmission gate in slot 0 (fast to fine mode, end of the fine
        hold) took about 64 fC from C_f: vdac −5.9 mV, 1.3 LSB at VMON.
      - Minor
-     - DRIVER_B6_FIX
+     - Mended at its cause in part. The charge comes from the gate's side on the
+       filter's middle node, which shares it with C_f through R_keep: that side is now
+       the smaller one (the nfet's one strip, the pfet's middle strip), and the gate is
+       narrowed to what the fast-mode path needs (nfet 2 → 1.5 µm, lvt pfet 8 → 6 µm,
+       path 1.5 to 2.3 kΩ against the 4 kΩ budget). On the extracted core the step is
+       3.87 to 3.97 mV at vdac over the corners, 0.8 fine LSB at VMON (filter_tau,
+       commit 97bd4b9); the rest, the gate's channel charge, is not carried in the
+       model. The fine cutoff recovers it within the five fine periods before
+       ``ready`` rises, and the first fine decision's margin is printed.
      - filter_tau bench (tg_step_mv); first_margin_mv of powerup_fine and
        modechange_hold
    * - B7

@@ -27,12 +27,12 @@ lvt pfets at L = 0.35 µm leaked about 0.4 µA each at ff, 85 °C. lvt is now us
 The offset bench, which holds no XSPICE device, gave wrong and chattering decisions with a 5 ns print step: at the default truncation tolerance (trtol = 7) ngspice stepped over the StrongARM's regeneration and settled in the wrong state even at −50 mV of input. Benches with d_cosim already ran at trtol = 1, which ngspice forces for XSPICE devices. The offset bench now sets trtol = 1 itself and then shows no chatter.
 
 ## Driver edges
-Three sizings were tried against the 0.1 ns edge-skew budget, each at the three corners in a sweep deck of the driver, the filter and the preamp input (not kept as a bench): the first driver below (skew 0.31 to 0.34 ns), the one that is kept, and wider lvt pfets of 16 to 20 µm. The widest meets the skew (−0.05 to 0.09 ns) but its pulse area then exceeds the input width by 0.13 to 0.31 ns, against 0.03 to 0.1 ns for the kept sizing, and the pulse area is what moves the DAC level. The project row driver_edge_skew stays unmet and listed.
+The first driver (input stage 1 µm and 0.5 µm, pfet_01v8_lvt of 8 µm, nfet of 1 µm) rose in 0.64 ns and fell in 0.29 ns into the filter, because the output nfet's VGS is VDD while the pfet's is only VREF. Three sizings of that one-inverter input stage were tried against the 0.1 ns edge-skew budget, each at the three corners in a sweep deck of the driver, the filter and the preamp input (not kept as a bench): the first driver (skew 0.31 to 0.34 ns); an nfet of 0.7 µm, an lvt pfet of 12 µm and an input stage of 2 µm each (skew up to 100.5 ps at ff_hot on the extracted core and 128 ps at ff, 1.98 V, −40 °C); and wider lvt pfets of 16 to 20 µm, which met the skew (−0.05 to 0.09 ns) but made the pulse area exceed the input width by 0.13 to 0.31 ns. None of them could meet the row at every corner, since each balanced the two edges at one VDD and the nfet's drive follows VDD while the pfet's does not.
 
-The first driver (input stage 1 µm and 0.5 µm, pfet_01v8_lvt of 8 µm, nfet of 1 µm) rose in 0.64 ns and fell in 0.29 ns into the filter, because the nfet's VGS is VDD while the pfet's is only VREF. The nfet went down to 0.7 µm, the lvt pfet up to 12 µm and the input stage to 2 µm each, which brings the edge skew to the figures of the filter_tau bench (project row driver_edge_skew) and its pulse area near the input width.
+The fourth attempt mends the cause. The output nfet's gate now comes from an inverter on VREF (lvt pfet of 0.7 µm by 0.35 µm, nfet of 1 µm), so both output devices see VGS = VREF whatever VDD is; the output pfet's gate still swings to VDD, which turns the lvt pfet hard off (a VREF swing would leave it at VGS = 0, 1.6 µA of leakage at ff, 85 °C). The output stage is an 18 µm lvt pfet and two 2.6 µm lvt nfets, and 2 pF on VREF supplies the rising edge, since the 1 kΩ reference alone let VREF fall to 0.74 V. On the extracted core the filter_tau bench gives an edge skew of −17.4 ps at tt, −48.7 ps at ss_cold and +4.2 ps at ff_hot, and a pulse-area error of −43, +65 and −122 ps (`signoff sim signoff/huastep.toml filter_tau` on commit 97bd4b9); the crossings are in the crossings table. The pulse-area error is carried by the model, which reads it from the same extraction.
 
 ## Driver and transmission gate resistance
-With an lvt pfet of 4 µm in the driver and in the transmission gate, the resistance in the high state was 4.4 to 4.9 kΩ, over the 4 kΩ budget, against 1.8 to 1.9 kΩ low. Both pfets were widened. A DC run of the driver and the gate alone, with the final sizes, gave 1.7 to 1.9 kΩ high and 2.3 to 2.4 kΩ low over the three corners; that run is not kept as a bench, so the figure is not checked in CI.
+With an lvt pfet of 4 µm in the driver and in the transmission gate, the resistance in the high state was 4.4 to 4.9 kΩ, over the 4 kΩ budget, against 1.8 to 1.9 kΩ low. Both pfets were widened. The filter_tau bench prints the path's resistance on the extracted core, driver and gate with 1 µA each way: 1.46 to 1.77 kΩ low and 2.09 to 2.31 kΩ high over the three corners with the driver and gate of the fourth driver attempt (commit 97bd4b9). No row judges it, so CI prints it without checking it.
 
 ## Seeds for mismatch runs
 A hand-written deck that sets `.option seed=N` after a header that already sets a seed keeps the first seed (ngspice warns of several seed options), so every sample is the same sample. The sign-off benches take their seeds from the sign-off command, which writes one seed option per run.

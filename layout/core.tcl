@@ -425,8 +425,8 @@ proc draw_core_cmp {} {
     # vdac below vdiv, so the vdiv riser never crosses it; vss tracks between
     apply $chan pg 109.1 0.6 {vss vdac vss_b vdiv vss_c}
 
-    # loads: dummy, 1a 2a 1b 2b interdigitated, dummy
-    apply $res rload 6.0 5.4 72.5 6 lt {vss vdd vdd outn outp vss} lb {vss ln1 lp1 ln1 lp1 vss}
+    # loads: dummy, 1a 2a 2b 1b in common centroid (ABBA), dummy
+    apply $res rload 6.0 5.4 72.5 6 lt {vss vdd vdd outp outn vss} lb {vss ln1 lp1 lp1 ln1 vss}
 
     # tail and bias in one row: six tail fingers, the diode finger at the end
     set y0 87.8

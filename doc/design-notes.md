@@ -135,3 +135,7 @@ Once lost gated the latch's output, the clockstop bench read BO_N falling 0.28 �
 
 ## Bench: a parameter named sgn
 In the detector's first leaf deck the restarted clock's polarity was a parameter named sgn, which ngspice reads as its sign function, and the clock source came out at 0 V: the clock never restarted and lost never cleared. The parameter is now named polarity. The same deck stopped with a timestep too small at an edge of its ready source until the maximum step was set to 2 ns, which the clockloss bench also sets.
+
+## Layout: common-centroid loads, and equal drain areas on the pair
+The preamp's load resistors were drawn 1a 2a 1b 2b (ABAB), so a gradient along the row gave the two loads different values. They are now drawn 1a 2a 2b 1b (ABBA) between the end dummies. The core's configuration passes with them (LVS, DRC and core_decision), and the nominal offset at tt and 0.6 V reads −0.50 mV against −0.25 mV before (`signoff sim signoff/huastep.toml offset --samples 0 --at vcm=0.6`, in steps of the bench's 0.5 mV ramp). The pair's drain areas were also made equal, with its fingers A A B B B B A A and the tail on both end strips, so that each output has two inner drain strips; before, outn had both end strips and 1.45 µm² more junction than outp. That layout passed LVS and DRC, but the nominal offset moved to −1.25 mV at tt and the core_decision row failed at every corner (the comparator decided 1 where vdiv sat below vdac). The extra junction on outn had been balancing another asymmetry at the preamp outputs: outn also couples 1.37 fF to bias and 1.51 fF to VDD, outp none and 0.55 fF. The pair keeps its A B B A A B B A fingers; the equal drain areas come with the divider's layout, where the preamp outputs' wiring is redrawn.
+

@@ -237,9 +237,13 @@ monitor; project rows are its own, beyond the specification's.
      - The core is 35,921 µm² for about 12,500 µm² of devices; the preamp loads are
        ABAB, not ABBA, and the pair's drain areas differ.
      - Minor
-     - Not in this change: the compaction, the ABBA loads and equal drain areas are
-       drawn with the divider's layout.
-     - none yet; core.area_um2 and the mismatch rows will cover it
+     - The preamp loads are drawn ABBA. Equal drain areas on the pair (fingers
+       A A B B B B A A, the tail on both end strips) were drawn and moved the nominal
+       offset from −0.25 to −1.25 mV, failing core_decision, because the larger
+       junction on outn was balancing its wiring; they come with the compaction and
+       the divider's layout.
+     - core's LVS and core_decision, offset and trip_typical rows on the extracted
+       core; core.area_um2 and the mismatch rows will cover the rest
    * - H1
      - Release code as first planned: the decision after a trip still compares at the
        trip level, and the window dropped ``ready`` only on a 0, so VMON turning up

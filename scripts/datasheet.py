@@ -899,7 +899,7 @@ def document(figures, plot_names):
         "The core is one Magic cell drawn on the kit's device generators: the DAC region (driver, transmission "
         "gate, the filter's res_high_po array with a dummy at each end, and the MIM units) on the west, and the "
         "comparator region (the preamplifier's input pair as a common-centroid row with end dummies, "
-        "interdigitated loads, and the StrongARM latch drawn mirror-symmetric) on the east.",
+        "loads in a common-centroid ABBA row, and the StrongARM latch drawn mirror-symmetric) on the east.",
         "",
         "![core layout](core_layout.png)",
         "",

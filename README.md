@@ -108,7 +108,7 @@ The project needs the sign-off command `signoff`, installed on the machine, besi
 
 ## Layout
 
-The core is one Magic cell drawn by layout/core.tcl on the kit's device generators: the DAC region (driver, transmission gate, the filter's 32-unit res_high_po array with a dummy at each end, six MIM units) on the west, the comparator region (the preamp pair as eight fingers in a common-centroid ABBA row with end dummies, interdigitated loads, tail and bias in one row, the nine-unit bias resistor, the StrongARM drawn mirror-symmetric with its outputs between shields, the strobe watchdog's two rows and its MIM capacitor below the latch, the clock-loss detector above it with its clock brought straight down from the north edge, the first vdiv hold unit with VSS on both sides of the vdiv wire) on the east, and the second vdiv hold unit above the DAC region. It measures 218.5 × 164.4 µm. `python scripts/layout_png.py` with KLayout's Python module writes doc/core_layout.png.
+The core is one Magic cell drawn by layout/core.tcl on the kit's device generators: the DAC region (driver, transmission gate, the filter's 32-unit res_high_po array with a dummy at each end, six MIM units) on the west, the comparator region (the preamp pair as eight fingers in a common-centroid ABBA row with end dummies, its two loads in a common-centroid ABBA row, tail and bias in one row, the nine-unit bias resistor, the StrongARM drawn mirror-symmetric with its outputs between shields, the strobe watchdog's two rows and its MIM capacitor below the latch, the clock-loss detector above it with its clock brought straight down from the north edge, the first vdiv hold unit with VSS on both sides of the vdiv wire) on the east, and the second vdiv hold unit above the DAC region. It measures 218.5 × 164.4 µm. `python scripts/layout_png.py` with KLayout's Python module writes doc/core_layout.png.
 
 ![core layout](doc/core_layout.png)
 

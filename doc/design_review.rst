@@ -239,7 +239,7 @@ monitor; project rows are its own, beyond the specification's.
      - Minor
      - The preamp loads are drawn ABBA. Equal drain areas on the pair (fingers
        A A B B B B A A, the tail on both end strips) were drawn and moved the nominal
-       offset from −0.25 to −1.25 mV, failing core_decision, because the larger
+       offset from −0.25 to −1.25 mV, failing core_decision, most likely because the larger
        junction on outn was balancing its wiring; they come with the compaction and
        the divider's layout.
      - core's LVS and core_decision, offset and trip_typical rows on the extracted

@@ -6,7 +6,11 @@ fine-mode power of the routed modulator, code 128
 .include header.spice
 .include sc_hd.spice
 .include ddpm_mod_routed.spice
-.options klu
+* bypass: a device whose terminal voltages moved less than the tolerances since its last
+* evaluation is not evaluated again, and most cells sit still between clock edges; over the
+* whole run it read 34.239 uW and 127.922 slots against 34.259 uW and 127.915 without it,
+* in 22 minutes instead of 30 (design notes, CI time)
+.options klu bypass=1
 
 * reset released between clock edges; the window is one fine period from 0.5 us later
 .param tpor=0.53125u

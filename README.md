@@ -59,7 +59,7 @@ The model's parameters, measured at each corner on the extracted core (path resi
 
 The planted faults, each a patch applied to a copy: divider_tap_low (the divider tapped one unit low) fails flag_delay; tg_nfet_gate_on_fastb (the transmission gate's nfet gate on the wrong phase, in the schematic and the layout alike, so LVS still matches) fails inl_fine at 15 LSB through the model; ready_not_reset (the modulator's ready register left out of its reset) fails reset_failures; swapped_preamp_outputs (a patch to the layout script) and bo_n_stuck_low (a schematic edit of the latch) fail the core's LVS.
 
-Crossings of the specification's ranges beyond the three corners (`make crossings`, outside CI) are recorded in doc/crossings.md, which the script writes; they were run before the watchdog was added.
+Crossings of the specification's ranges beyond the three corners (`make crossings`, outside CI) are recorded in doc/crossings.md, which the script writes. Its last run, on the drawn core of commit 3dc5f5c (with the clock-loss detector, the fourth driver and the ABBA loads), meets all 72 row results at the nine crossings: τ_fast 1.83 to 3.46 µs, edge skew −51.6 to +6.7 ps, flag_delay at most 2.953 µs, clockloss_timeout 258 to 371 ns.
 
 Run times in that run: `.ci/run` took 37.7 minutes of wall time and 188 minutes of CPU on 8 cores. The power bench is the longest job (24.5 minutes, its analog and logic simulations side by side, the routed logic the longer), and it starts only once the locked rows' benches ahead of it have been handed out, six minutes in. CI aims at 30 minutes; the power bench's routed logic keeps it above that (see the design notes). Per simulation at tt, one ngspice thread each with eight at once, so these are close to CPU time: preamp 5 s, filter_tau 14 s, filter_dc 30 s a code, clockstop 36 s a stop, codewrite 36 s a skew, step 41 s, offset 20 s a sample (100 samples), kick 49 s, modechange 65 s a direction, powerup 78 s, modechange_hold 97 s, trip 100 s a run (9 corner runs and 10 mismatch samples), powerup_fine 135 s a phase, trip_fine 198 s, model 251 s a corner (two transistor trips and the block runs, in parallel); the spec check took 31 minutes and the planted faults 4.3; the flow takes about 2 minutes in `make build`.
 

@@ -13,82 +13,82 @@ Do not edit by hand.
 | ss_1v62_85c | driver and filter | tau_fast_us 2.554, tau_fine_us 29.59, edge_skew_ps -30.6 | filter_tau_fast | 2.55361 us (at most 4) | met |
 | ss_1v62_85c | driver and filter | tau_fast_us 2.554, tau_fine_us 29.59, edge_skew_ps -30.6 | driver_edge_skew | -30.6 ps (at least -100, at most 100) | met |
 | ss_1v62_85c | preamp and latch in the core | vos_mv -0.25, chatter_mv 0 | | | no row at this crossing |
-| ss_1v62_85c | divider and core, kickback | max_mv 0.4045 | kick_vdiv | 0.4045 mV (at most 1) | met on the schematic |
+| ss_1v62_85c | divider and core, kickback | max_mv 0.4047 | kick_vdiv | 0.4047 mV (at most 1) | met on the schematic |
 | ss_1v62_85c | whole monitor, flag delay | delay_us 2.656 | flag_delay | 2.6558 us (at most 4) | met on the schematic |
 | ss_1v62_85c | whole monitor, power-up | margin_mv 450.1, input_margin_mv 96.72 | powerup_hold | 450.126 mV (at least 0) | met on the schematic |
-| ss_1v62_85c | whole monitor, power-up | margin_mv 450.1, input_margin_mv 96.72 | powerup_input_margin | 96.7218 mV (at least 0) | met on the schematic |
+| ss_1v62_85c | whole monitor, power-up | margin_mv 450.1, input_margin_mv 96.72 | powerup_input_margin | 96.7221 mV (at least 0) | met on the schematic |
 | ss_1v62_85c | clock-loss detector in the core | timeout_ns 297.2 | clockloss_timeout stop=1.0; 2 values from 291.66 to 297.17 | 291.66 ns (at least 150, at most 600) | met |
 | ff_1v62_85c | preamp | gain 7.359, tau_ns 2.116 | tail_saturation vcm=0.6 | 137.341 mV (at least 0) | met |
 | ff_1v62_85c | driver and filter | tau_fast_us 2.723, tau_fine_us 31.62, edge_skew_ps 2.9 | filter_tau_fast | 2.72303 us (at most 4) | met |
 | ff_1v62_85c | driver and filter | tau_fast_us 2.723, tau_fine_us 31.62, edge_skew_ps 2.9 | driver_edge_skew | 2.9 ps (at least -100, at most 100) | met |
 | ff_1v62_85c | preamp and latch in the core | vos_mv -0.2504, chatter_mv 0 | | | no row at this crossing |
-| ff_1v62_85c | divider and core, kickback | max_mv 0.4614 | kick_vdiv | 0.4614 mV (at most 1) | met on the schematic |
+| ff_1v62_85c | divider and core, kickback | max_mv 0.4616 | kick_vdiv | 0.4616 mV (at most 1) | met on the schematic |
 | ff_1v62_85c | whole monitor, flag delay | delay_us 2.754 | flag_delay | 2.7541 us (at most 4) | met on the schematic |
-| ff_1v62_85c | whole monitor, power-up | margin_mv 450.2, input_margin_mv 95.26 | powerup_hold | 450.228 mV (at least 0) | met on the schematic |
-| ff_1v62_85c | whole monitor, power-up | margin_mv 450.2, input_margin_mv 95.26 | powerup_input_margin | 95.2599 mV (at least 0) | met on the schematic |
+| ff_1v62_85c | whole monitor, power-up | margin_mv 450.2, input_margin_mv 95.27 | powerup_hold | 450.228 mV (at least 0) | met on the schematic |
+| ff_1v62_85c | whole monitor, power-up | margin_mv 450.2, input_margin_mv 95.27 | powerup_input_margin | 95.268 mV (at least 0) | met on the schematic |
 | ff_1v62_85c | clock-loss detector in the core | timeout_ns 274.1 | clockloss_timeout stop=1.0; 2 values from 266.61 to 274.12 | 266.61 ns (at least 150, at most 600) | met |
 | ff_1v98_m40c | preamp | gain 10.9, tau_ns 1.89 | tail_saturation vcm=0.6 | 67.6054 mV (at least 0) | met |
 | ff_1v98_m40c | driver and filter | tau_fast_us 2.558, tau_fine_us 29.77, edge_skew_ps -13.8 | filter_tau_fast | 2.55809 us (at most 4) | met |
 | ff_1v98_m40c | driver and filter | tau_fast_us 2.558, tau_fine_us 29.77, edge_skew_ps -13.8 | driver_edge_skew | -13.8 ps (at least -100, at most 100) | met |
-| ff_1v98_m40c | preamp and latch in the core | vos_mv -0.25, chatter_mv 0 | | | no row at this crossing |
-| ff_1v98_m40c | divider and core, kickback | max_mv 0.6286 | kick_vdiv | 0.6286 mV (at most 1) | met on the schematic |
+| ff_1v98_m40c | preamp and latch in the core | vos_mv -0.4999, chatter_mv 0 | | | no row at this crossing |
+| ff_1v98_m40c | divider and core, kickback | max_mv 0.6292 | kick_vdiv | 0.6292 mV (at most 1) | met on the schematic |
 | ff_1v98_m40c | whole monitor, flag delay | delay_us 2.753 | flag_delay | 2.7528 us (at most 4) | met on the schematic |
-| ff_1v98_m40c | whole monitor, power-up | margin_mv 450.1, input_margin_mv 93.07 | powerup_hold | 450.146 mV (at least 0) | met on the schematic |
-| ff_1v98_m40c | whole monitor, power-up | margin_mv 450.1, input_margin_mv 93.07 | powerup_input_margin | 93.0672 mV (at least 0) | met on the schematic |
-| ff_1v98_m40c | clock-loss detector in the core | timeout_ns 296.4 | clockloss_timeout stop=1.0; 2 values from 287.59 to 296.45 | 287.59 ns (at least 150, at most 600) | met |
+| ff_1v98_m40c | whole monitor, power-up | margin_mv 450.1, input_margin_mv 93.05 | powerup_hold | 450.146 mV (at least 0) | met on the schematic |
+| ff_1v98_m40c | whole monitor, power-up | margin_mv 450.1, input_margin_mv 93.05 | powerup_input_margin | 93.0537 mV (at least 0) | met on the schematic |
+| ff_1v98_m40c | clock-loss detector in the core | timeout_ns 296.4 | clockloss_timeout stop=1.0; 2 values from 287.32 to 296.43 | 287.32 ns (at least 150, at most 600) | met |
 | ss_1v62_m40c_rclow | preamp | gain 7.923, tau_ns 1.618 | tail_saturation vcm=0.6 | 28.1482 mV (at least 0) | met |
 | ss_1v62_m40c_rclow | driver and filter | tau_fast_us 1.825, tau_fine_us 21.09, edge_skew_ps -51.6 | filter_tau_fast | 1.82494 us (at most 4) | met |
 | ss_1v62_m40c_rclow | driver and filter | tau_fast_us 1.825, tau_fine_us 21.09, edge_skew_ps -51.6 | driver_edge_skew | -51.6 ps (at least -100, at most 100) | met |
-| ss_1v62_m40c_rclow | preamp and latch in the core | vos_mv -0.0001778, chatter_mv 0 | | | no row at this crossing |
-| ss_1v62_m40c_rclow | divider and core, kickback | max_mv 0.4952 | kick_vdiv | 0.4952 mV (at most 1) | met on the schematic |
+| ss_1v62_m40c_rclow | preamp and latch in the core | vos_mv -0.2499, chatter_mv 0 | | | no row at this crossing |
+| ss_1v62_m40c_rclow | divider and core, kickback | max_mv 0.4953 | kick_vdiv | 0.4953 mV (at most 1) | met on the schematic |
 | ss_1v62_m40c_rclow | whole monitor, flag delay | delay_us 2.556 | flag_delay | 2.55602 us (at most 4) | met on the schematic |
 | ss_1v62_m40c_rclow | whole monitor, power-up | margin_mv 450.1, input_margin_mv 91.34 | powerup_hold | 450.083 mV (at least 0) | met on the schematic |
-| ss_1v62_m40c_rclow | whole monitor, power-up | margin_mv 450.1, input_margin_mv 91.34 | powerup_input_margin | 91.3392 mV (at least 0) | met on the schematic |
+| ss_1v62_m40c_rclow | whole monitor, power-up | margin_mv 450.1, input_margin_mv 91.34 | powerup_input_margin | 91.3383 mV (at least 0) | met on the schematic |
 | ss_1v62_m40c_rclow | clock-loss detector in the core | timeout_ns 340.3 | clockloss_timeout stop=1.0; 2 values from 334.27 to 340.31 | 334.27 ns (at least 150, at most 600) | met |
 | ff_1v98_85c_rchigh | preamp | gain 9.216, tau_ns 2.377 | tail_saturation vcm=0.6 | 133.356 mV (at least 0) | met |
 | ff_1v98_85c_rchigh | driver and filter | tau_fast_us 3.455, tau_fine_us 40.24, edge_skew_ps 6.7 | filter_tau_fast | 3.45532 us (at most 4) | met |
 | ff_1v98_85c_rchigh | driver and filter | tau_fast_us 3.455, tau_fine_us 40.24, edge_skew_ps 6.7 | driver_edge_skew | 6.7 ps (at least -100, at most 100) | met |
 | ff_1v98_85c_rchigh | preamp and latch in the core | vos_mv -0.5006, chatter_mv 0 | | | no row at this crossing |
-| ff_1v98_85c_rchigh | divider and core, kickback | max_mv 0.5204 | kick_vdiv | 0.5204 mV (at most 1) | met on the schematic |
+| ff_1v98_85c_rchigh | divider and core, kickback | max_mv 0.5206 | kick_vdiv | 0.5206 mV (at most 1) | met on the schematic |
 | ff_1v98_85c_rchigh | whole monitor, flag delay | delay_us 2.953 | flag_delay | 2.953 us (at most 4) | met on the schematic |
-| ff_1v98_85c_rchigh | whole monitor, power-up | margin_mv 450.1, input_margin_mv 95.49 | powerup_hold | 450.112 mV (at least 0) | met on the schematic |
-| ff_1v98_85c_rchigh | whole monitor, power-up | margin_mv 450.1, input_margin_mv 95.49 | powerup_input_margin | 95.4933 mV (at least 0) | met on the schematic |
-| ff_1v98_85c_rchigh | clock-loss detector in the core | timeout_ns 296.4 | clockloss_timeout stop=1.0; 2 values from 288.85 to 296.38 | 288.85 ns (at least 150, at most 600) | met |
+| ff_1v98_85c_rchigh | whole monitor, power-up | margin_mv 450.1, input_margin_mv 95.42 | powerup_hold | 450.112 mV (at least 0) | met on the schematic |
+| ff_1v98_85c_rchigh | whole monitor, power-up | margin_mv 450.1, input_margin_mv 95.42 | powerup_input_margin | 95.4246 mV (at least 0) | met on the schematic |
+| ff_1v98_85c_rchigh | clock-loss detector in the core | timeout_ns 296.4 | clockloss_timeout stop=1.0; 2 values from 289.04 to 296.38 | 289.04 ns (at least 150, at most 600) | met |
 | sf_1v62_m40c | preamp | gain 8.751, tau_ns 1.827 | tail_saturation vcm=0.6 | 82.552 mV (at least 0) | met |
 | sf_1v62_m40c | driver and filter | tau_fast_us 2.481, tau_fine_us 28.75, edge_skew_ps -34.1 | filter_tau_fast | 2.48099 us (at most 4) | met |
 | sf_1v62_m40c | driver and filter | tau_fast_us 2.481, tau_fine_us 28.75, edge_skew_ps -34.1 | driver_edge_skew | -34.1 ps (at least -100, at most 100) | met |
 | sf_1v62_m40c | preamp and latch in the core | vos_mv -0.25, chatter_mv 0 | | | no row at this crossing |
-| sf_1v62_m40c | divider and core, kickback | max_mv 0.4765 | kick_vdiv | 0.4765 mV (at most 1) | met on the schematic |
+| sf_1v62_m40c | divider and core, kickback | max_mv 0.4768 | kick_vdiv | 0.4768 mV (at most 1) | met on the schematic |
 | sf_1v62_m40c | whole monitor, flag delay | delay_us 2.755 | flag_delay | 2.7554 us (at most 4) | met on the schematic |
 | sf_1v62_m40c | whole monitor, power-up | margin_mv 450.3, input_margin_mv 92.56 | powerup_hold | 450.282 mV (at least 0) | met on the schematic |
 | sf_1v62_m40c | whole monitor, power-up | margin_mv 450.3, input_margin_mv 92.56 | powerup_input_margin | 92.5629 mV (at least 0) | met on the schematic |
-| sf_1v62_m40c | clock-loss detector in the core | timeout_ns 351.6 | clockloss_timeout stop=1.0; 2 values from 344.03 to 351.55 | 344.03 ns (at least 150, at most 600) | met |
+| sf_1v62_m40c | clock-loss detector in the core | timeout_ns 351.5 | clockloss_timeout stop=1.0; 2 values from 344.03 to 351.54 | 344.03 ns (at least 150, at most 600) | met |
 | fs_1v62_m40c | preamp | gain 8.019, tau_ns 2.064 | tail_saturation vcm=0.6 | 27.0809 mV (at least 0) | met |
 | fs_1v62_m40c | driver and filter | tau_fast_us 2.472, tau_fine_us 28.72, edge_skew_ps -39 | filter_tau_fast | 2.4723 us (at most 4) | met |
 | fs_1v62_m40c | driver and filter | tau_fast_us 2.472, tau_fine_us 28.72, edge_skew_ps -39 | driver_edge_skew | -39 ps (at least -100, at most 100) | met |
-| fs_1v62_m40c | preamp and latch in the core | vos_mv -1.481e-05, chatter_mv 0 | | | no row at this crossing |
-| fs_1v62_m40c | divider and core, kickback | max_mv 0.4172 | kick_vdiv | 0.4172 mV (at most 1) | met on the schematic |
+| fs_1v62_m40c | preamp and latch in the core | vos_mv -0.2499, chatter_mv 0 | | | no row at this crossing |
+| fs_1v62_m40c | divider and core, kickback | max_mv 0.4175 | kick_vdiv | 0.4175 mV (at most 1) | met on the schematic |
 | fs_1v62_m40c | whole monitor, flag delay | delay_us 2.655 | flag_delay | 2.6549 us (at most 4) | met on the schematic |
-| fs_1v62_m40c | whole monitor, power-up | margin_mv 450, input_margin_mv 94.45 | powerup_hold | 450.033 mV (at least 0) | met on the schematic |
-| fs_1v62_m40c | whole monitor, power-up | margin_mv 450, input_margin_mv 94.45 | powerup_input_margin | 94.452 mV (at least 0) | met on the schematic |
-| fs_1v62_m40c | clock-loss detector in the core | timeout_ns 378.2 | clockloss_timeout stop=1.0; 2 values from 370.62 to 378.16 | 370.62 ns (at least 150, at most 600) | met |
+| fs_1v62_m40c | whole monitor, power-up | margin_mv 450, input_margin_mv 94.43 | powerup_hold | 450.033 mV (at least 0) | met on the schematic |
+| fs_1v62_m40c | whole monitor, power-up | margin_mv 450, input_margin_mv 94.43 | powerup_input_margin | 94.4328 mV (at least 0) | met on the schematic |
+| fs_1v62_m40c | clock-loss detector in the core | timeout_ns 378.2 | clockloss_timeout stop=1.0; 2 values from 370.65 to 378.2 | 370.65 ns (at least 150, at most 600) | met |
 | sf_1v98_85c | preamp | gain 9.146, tau_ns 1.913 | tail_saturation vcm=0.6 | 132.637 mV (at least 0) | met |
 | sf_1v98_85c | driver and filter | tau_fast_us 2.638, tau_fine_us 30.6, edge_skew_ps 1 | filter_tau_fast | 2.63838 us (at most 4) | met |
 | sf_1v98_85c | driver and filter | tau_fast_us 2.638, tau_fine_us 30.6, edge_skew_ps 1 | driver_edge_skew | 1 ps (at least -100, at most 100) | met |
-| sf_1v98_85c | preamp and latch in the core | vos_mv -0.5, chatter_mv 0 | | | no row at this crossing |
-| sf_1v98_85c | divider and core, kickback | max_mv 0.599 | kick_vdiv | 0.599 mV (at most 1) | met on the schematic |
+| sf_1v98_85c | preamp and latch in the core | vos_mv -0.75, chatter_mv 0 | | | no row at this crossing |
+| sf_1v98_85c | divider and core, kickback | max_mv 0.5994 | kick_vdiv | 0.5994 mV (at most 1) | met on the schematic |
 | sf_1v98_85c | whole monitor, flag delay | delay_us 2.753 | flag_delay | 2.7534 us (at most 4) | met on the schematic |
-| sf_1v98_85c | whole monitor, power-up | margin_mv 450.3, input_margin_mv 94.42 | powerup_hold | 450.309 mV (at least 0) | met on the schematic |
-| sf_1v98_85c | whole monitor, power-up | margin_mv 450.3, input_margin_mv 94.42 | powerup_input_margin | 94.4172 mV (at least 0) | met on the schematic |
-| sf_1v98_85c | clock-loss detector in the core | timeout_ns 265.9 | clockloss_timeout stop=1.0; 2 values from 258.4 to 265.87 | 258.4 ns (at least 150, at most 600) | met |
+| sf_1v98_85c | whole monitor, power-up | margin_mv 450.3, input_margin_mv 94.41 | powerup_hold | 450.309 mV (at least 0) | met on the schematic |
+| sf_1v98_85c | whole monitor, power-up | margin_mv 450.3, input_margin_mv 94.41 | powerup_input_margin | 94.4142 mV (at least 0) | met on the schematic |
+| sf_1v98_85c | clock-loss detector in the core | timeout_ns 265.9 | clockloss_timeout stop=1.0; 2 values from 258.4 to 265.88 | 258.4 ns (at least 150, at most 600) | met |
 | fs_1v98_85c | preamp | gain 8.707, tau_ns 2.141 | tail_saturation vcm=0.6 | 75.9505 mV (at least 0) | met |
 | fs_1v98_85c | driver and filter | tau_fast_us 2.633, tau_fine_us 30.61, edge_skew_ps -12.7 | filter_tau_fast | 2.63294 us (at most 4) | met |
 | fs_1v98_85c | driver and filter | tau_fast_us 2.633, tau_fine_us 30.61, edge_skew_ps -12.7 | driver_edge_skew | -12.7 ps (at least -100, at most 100) | met |
-| fs_1v98_85c | preamp and latch in the core | vos_mv -0.2503, chatter_mv 0 | | | no row at this crossing |
-| fs_1v98_85c | divider and core, kickback | max_mv 0.5269 | kick_vdiv | 0.5269 mV (at most 1) | met on the schematic |
+| fs_1v98_85c | preamp and latch in the core | vos_mv -0.5002, chatter_mv 0 | | | no row at this crossing |
+| fs_1v98_85c | divider and core, kickback | max_mv 0.5272 | kick_vdiv | 0.5272 mV (at most 1) | met on the schematic |
 | fs_1v98_85c | whole monitor, flag delay | delay_us 2.753 | flag_delay | 2.7534 us (at most 4) | met on the schematic |
-| fs_1v98_85c | whole monitor, power-up | margin_mv 450.2, input_margin_mv 95.86 | powerup_hold | 450.209 mV (at least 0) | met on the schematic |
-| fs_1v98_85c | whole monitor, power-up | margin_mv 450.2, input_margin_mv 95.86 | powerup_input_margin | 95.8653 mV (at least 0) | met on the schematic |
-| fs_1v98_85c | clock-loss detector in the core | timeout_ns 277.1 | clockloss_timeout stop=1.0; 2 values from 269.09 to 277.09 | 269.09 ns (at least 150, at most 600) | met |
+| fs_1v98_85c | whole monitor, power-up | margin_mv 450.2, input_margin_mv 95.85 | powerup_hold | 450.209 mV (at least 0) | met on the schematic |
+| fs_1v98_85c | whole monitor, power-up | margin_mv 450.2, input_margin_mv 95.85 | powerup_input_margin | 95.8476 mV (at least 0) | met on the schematic |
+| fs_1v98_85c | clock-loss detector in the core | timeout_ns 277.1 | clockloss_timeout stop=1.0; 2 values from 269.61 to 277.09 | 269.61 ns (at least 150, at most 600) | met |
 
 0 row results of 72 are not met.

@@ -65,7 +65,7 @@ The comparator region was drawn with one 29 µm hold unit on vdiv; the second (s
 MODE and CODE went straight into the period registers at the wrap's clock edge, so a write whose bits straddled that edge loaded a mix of old and new bits: CODE 159 → 160 with bit 5 early loaded 191 (k = 24) and BO_N fell falsely for one fast period; the other order loaded 128 (k = 16). With the first RTL the extended modulator testbench counted 30 failures (16 or 24 pulses in fast periods, 128 or 191 in fine ones) and the codewrite bench gave −912 mV of margin at skew = 1. Both inputs now pass a three-rank synchroniser (27 flip-flops) whose clock is gated on only in the last four clocks of a period and in reset; a value is loaded at the wrap only when the samples taken three and two clocks before it agree, else the old word stays for one more period. A value stable from three clocks before a wrap takes effect at that wrap, a later one at the next. The synchroniser adds 1.16 µW to the logic at tt (power_logic run of the synthesised cells alone, 19.70 → 20.86 µW).
 
 ## Crossings
-The crossings of the specification's ranges (doc/crossings.md) found no block that stops working. Two project rows miss there and stand in the pending list: τ_fast reaches 4.16 µs at ff, 1.98 V, 85 °C with resistors and capacitors high, over the 4 µs row, because the high passives and the resistors' temperature coefficient add up while the fast process does nothing for an RC; the 32 µs power-on hold still covers about 7.3 τ_fast there. The driver's edge skew reaches 128 ps at ff, 1.98 V, −40 °C, the same fast-nfet edge as at ff_hot. The preamp's gain falls to 7.0 at ss, 1.62 V, 85 °C (8.8 at tt), under the plan's 8; it reaches the trip only through the latch's offset, which it divides, and no row misses there.
+The crossings of the specification's ranges (doc/crossings.md) found no block that stops working. Before the fourth driver (see Driver edges), two project rows missed there: τ_fast reached 4.16 µs at ff, 1.98 V, 85 °C with resistors and capacitors high, over the 4 µs row, because the high passives and the resistors' temperature coefficient add up while the fast process does nothing for an RC; and the driver's edge skew reached 128 ps at ff, 1.98 V, −40 °C, the same fast-nfet edge as at ff_hot. R_keep went from 3 units to 2 1/3, which sets τ_fast with C_f, and the driver's output nfet now sees VREF on its gate. The rerun on the drawn core of commit 3dc5f5c meets all 72 row results: τ_fast is 3.455 µs at that crossing and 1.825 to 3.455 µs over all nine, and the edge skew lies between −51.6 and +6.7 ps. The preamp's gain falls to 7.0 at ss, 1.62 V, 85 °C (8.8 at tt), under the plan's 8; it reaches the trip only through the latch's offset, which it divides, and no row misses there.
 
 ## A planted schematic fault that no longer reached the simulation
 Once the core's rows ran on its extraction, the planted fault bo_n_stuck_low (the BO_N pull-up on VSS in the latch's schematic) left every simulated netlist unchanged, and the sign-off's faults check failed on it. A schematic edit of a drawn block is now caught where it shows, by the core's LVS, and the monitor's own circuit fault is planted in the divider, which stays a schematic (divider_tap_low, caught by flag_delay).

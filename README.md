@@ -18,50 +18,57 @@ The driver, filter, preamp, latch and clock-loss detector, with a 3.4 pF MIM hol
 
 ## Results
 
-Every figure below comes from one sign-off run: `.ci/run` on a clean clone of commit 307b5e3 beside the locked specification (2026-12-24, 8 cores), which runs `signoff run` on signoff/core.toml and signoff/huastep.toml. The core (driver, filter, preamp, latch with its strobe watchdog, and the vdiv hold capacitor) is simulated as its Magic extraction of layout/core.tcl, with wiring capacitance; the divider, which is not drawn, is its schematic. signoff labels a row whose netlist holds the divider "schematic" and one on the core alone "configured"; in both the core is extracted. The netlist column below says what was simulated: extracted (the extracted core, with the divider as schematic where the whole monitor runs), leaf (a block's own schematic), model (the real-number model on parameters that its bench measured on the extracted core at the same corner) or logic. The core's configuration gave SIGNOFF PASS: DRC clean in Magic's full rules and the kit's KLayout deck, LVS match of 139 devices and 12 ports, 1215 fF of extracted wiring, its decision row, and two planted faults caught by LVS. The monitor's configuration gave SIGNOFF OPEN: the one row that failed, driver_edge_skew, is on the pending list, and its three planted faults were caught. The corners are tt (1.8 V, 27 °C), ss_cold (ss, 1.62 V, −40 °C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 85 °C, resistors and capacitors low).
+Every figure below comes from one sign-off run: `.ci/run` on a clean clone of commit f9ac172 beside the locked specification (2026-12-24, 8 cores), which runs `signoff run` on signoff/core.toml and signoff/huastep.toml. The core (driver, filter, preamp, latch with its strobe watchdog, clock-loss detector, and the vdiv hold capacitor) is simulated as its Magic extraction of layout/core.tcl, with wiring capacitance; the divider, which is not drawn, is its schematic. signoff labels a row whose netlist holds the divider "schematic" and one on the core alone "configured"; in both the core is extracted. The netlist column below says what was simulated: extracted (the extracted core, with the divider as schematic where the whole monitor runs), model (the real-number model on parameters that its bench measured on the extracted core at the same corner) or logic. The core's configuration gave SIGNOFF PASS: DRC clean in Magic's full rules and the kit's KLayout deck, LVS match of 171 devices and 14 ports, 1369 fF of extracted wiring, its decision and clock-loss rows, and two planted faults caught by LVS. The monitor's configuration gave SIGNOFF PASS: all 33 judged rows met (the two stretch rows met as well), its three planted faults caught, and the pending list empty. The corners are tt (1.8 V, 27 °C), ss_cold (ss, 1.62 V, −40 °C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 85 °C, resistors and capacitors low).
 
 | row | limit | tt | ss_cold | ff_hot | netlist | status |
 |---|---|---|---|---|---|---|
-| trip_fast, trip less k × 112.5 mV at codes 16, 22, 29 | ±56 mV | −0.21, −0.22, −0.22 mV | −0.22, −0.22, −0.23 mV | −0.21, −0.22, −0.23 mV | extracted | met |
-| trip_typical, code 22, 10 mismatch samples | ±56 mV | mean −3.82, σ 8.53, worst −16.2 mV | | | extracted | met |
-| flag_delay, code 22, fast | ≤ 4 µs | 2.104 µs | 2.106 µs | 2.103 µs | extracted | met |
-| powerup_hold, margin of BO_N below VDD/2 | ≥ 0 mV | 450.2 mV | 450.2 mV | 450.1 mV | extracted | met |
-| offset σ, 50 samples at 0.6 and 1.1 V | ≤ 5 mV (stretch 3) | 2.33, 2.28 mV | | | extracted | met, stretch met |
+| trip_fast, trip less k × 112.5 mV at codes 16, 22, 29 | ±56 mV | −0.59, −2.10, +1.38 mV | +0.92, −0.10, +2.40 mV | −2.10, −3.11, −0.63 mV | extracted | met |
+| trip_typical, code 22, 10 mismatch samples | ±56 mV | mean −1.45, σ 6.36, worst −13.1 mV | | | extracted | met |
+| flag_delay, code 22, fast, worst of 20 step leads | ≤ 4 µs | 2.754 µs | 2.856 µs | 2.553 µs | extracted | met |
+| powerup_hold, margin of BO_N below VDD/2 | ≥ 0 mV | 450.4 mV | 450.1 mV | 450.0 mV | extracted | met |
+| offset σ, 50 samples at 0.6 and 1.1 V | ≤ 5 mV (stretch 3) | 2.46, 2.45 mV | | | extracted | met, stretch met |
 | tail_saturation at 0.6 V input | ≥ 0 mV | 82.3 mV | 38.4 mV | 117.7 mV | extracted | met |
-| power_fine, code 128 | ≤ 80 µW | 56.0 µW | | | extracted, logic routed | met |
-| inl_fine, endpoint fit over codes 128..234 | ≤ 1 LSB (stretch 0.5) | 0.019 LSB | 0.015 LSB | 0.029 LSB | model | met, stretch met |
-| settle_fine, code step 128 → 234, from the 24th fine period | ≤ 2.3 mV | 0.006 mV | 0.039 mV | 0.000 mV | model | met |
-| model_agree, model less transistor trip at codes 16 and 29 | ≤ 10 mV | 0.092 mV | 0.091 mV | 0.095 mV | model and extracted | met |
+| power_fine, code 128 | ≤ 80 µW | 60.2 µW | | | extracted, logic routed | met |
+| inl_fine, endpoint fit over codes 128..234 | ≤ 1 LSB (stretch 0.5) | 0.026 LSB | 0.020 LSB | 0.037 LSB | model | met, stretch met |
+| settle_fine, code step 128 → 234, from the 24th fine period | ≤ 2.3 mV | 0.002 mV | 0.015 mV | 0.000 mV | model | met |
+| model_agree, model less transistor trip at codes 16 and 29 | ≤ 10 mV | 0.59 mV | 1.09 mV | 0.60 mV | model and extracted | met |
 | logic_bench, failed checks of the modulator testbench | 0 | 0 | | | logic (Verilator) | met |
-| project: reset_failures, unknown modulator outputs from reset on | 0 | 0 | | | logic (Icarus) | met |
-| project: flow_violations, routed modulator's DRC, antenna and unrouted nets | 0 | 0 | | | routed logic | met |
-| project: flow_setup_slack, slow corner, 5 % derate | ≥ 0 ns | 18.89 ns | | | routed logic | met |
-| project: flow_hold_slack, fast corner, 5 % derate | ≥ 0 ns | 0.155 ns | | | routed logic | met |
-| project: core_decision, 2.5 mV at the core's input, strobe to dec, at 0.6 and 1.1 V | ≤ 10 ns | 2.7 to 6.3 ns over the three corners, worst at ss_cold | | | extracted (core alone) | met |
-| project: trip_fine_typical, CODE 176, 0.25 mV/µs | ±18.06 mV | +0.96 mV | | | extracted | met |
-| project: kick_vdiv, vdiv excursion at strobe edges | ≤ 1 mV | 0.49 mV | 0.35 mV | 0.68 mV | extracted | met |
-| project: powerup_input_margin, vdac less vdiv at the strobes, at VMON | ≥ 0 mV | 98.9 mV | 100.2 mV | 97.8 mV | extracted | met |
-| project: codewrite_hold, CODE 159 → 160 across a wrap, both skews | ≥ 0 mV | 894.4 mV | 804.9 mV | 983.8 mV | extracted | met |
-| project: modechange_hold_fine, fast → fine at code 183, VMON 1 LSB below | ≥ 0 mV | 872.3 mV | 785.4 mV | 960.6 mV | extracted | met |
+| reset_failures, unknown modulator outputs from reset on | 0 | 0 | | | logic (Icarus) | met |
+| flow_violations, routed modulator's DRC, antenna and unrouted nets | 0 | 0 | | | routed logic | met |
+| flow_setup_slack, slow corner, 5 % derate | ≥ 0 ns | 18.95 ns | | | routed logic | met |
+| flow_hold_slack, fast corner, 5 % derate | ≥ 0 ns | 0.136 ns | | | routed logic | met |
+| project: core_decision, 2.5 mV steps at the core's input, strobe to dec, at 0.6 and 1.1 V | ≤ 10 ns | 2.71 to 6.36 ns over the three corners, worst at ss_cold | | | extracted (core alone) | met |
+| project: clockloss_timeout, clock stopped low and high | 150 to 600 ns | 283, 291 ns | 433, 441 ns | 221, 228 ns | extracted (core alone) | met |
+| project: trip_fine_typical, CODE 176, 31.25 µV/µs second pass | ±14.56 mV | +3.27 mV | | | extracted | met |
+| project: kick_vdiv, vdiv excursion at strobe edges | ≤ 1 mV | 0.51 mV | 0.36 mV | 0.70 mV | extracted | met |
+| project: powerup_input_margin, vdac less vdiv at the strobes, at VMON | ≥ 0 mV | 94.0 mV | 95.6 mV | 92.6 mV | extracted | met |
+| project: codewrite_hold, CODE 159 ↔ 160 across the edges 3, 2, 1 clocks before a wrap, both orders, comparator margin at VMON | ≥ 0 mV | 145.0, 154.4 mV | 146.8, 152.8 mV | 144.3, 155.5 mV | extracted | met |
+| project: modechange_hold_fine, fast → fine at code 183, VMON 1 LSB below, comparator margin at VMON | ≥ 0 mV | 13.7 mV | 15.3 mV | 12.1 mV | extracted | met |
 | project: modechange_to_fast, code 176 | ≤ 4 µs | 1.035 µs | 1.037 µs | 1.034 µs | extracted | met |
 | project: modechange_to_fine, code 176 | ≤ 16.5 µs | 15.03 µs | 15.04 µs | 15.03 µs | extracted | met |
-| project: powerup_fine_hold, code 143, three reset phases | ≥ 0 mV | 450.2 mV | 450.2 mV | 450.1 mV | extracted | met |
-| project: clockstop_delay, clock stopped low, high, and high with the strobe high | 18 to 130 µs | 61.3 to 62.3 µs | 107.8 to 108.7 µs | 37.0 to 38.0 µs | extracted | met |
-| project: filter_tau_fast | ≤ 4 µs | 3.03 µs | 3.66 µs | 2.43 µs | leaf | met |
-| project: filter_dc_error at codes 16, 22, 29, 234 (at VMON) | ±14 mV | −3.1 to +0.9 mV | −2.2 to +1.8 mV | −4.8 to +1.6 mV | extracted | met |
-| project: driver_edge_skew | ±100 ps | 70.1 ps | 18.8 ps | 100.5 ps | leaf | unmet at ff_hot, listed |
+| project: powerup_fine_hold, code 143, three reset phases, comparator margin at VMON from `ready` | ≥ 0 mV | 22.3 to 22.9 mV | 23.8 mV | 22.0 to 23.1 mV | extracted | met |
+| project: watchdog_delay, strobe held low and high, clock running | 18 to 130 µs | 61.3, 62.3 µs | 107.8, 108.8 µs | 37.0, 38.0 µs | extracted | met |
+| project: restart_hold, fast, clock stopped 10 and 150 µs with VMON below, comparator margin at VMON | ≥ 0 mV | 22.3, 23.0 mV | 24.1, 24.3 mV | 20.8, 21.3 mV | extracted | met |
+| project: restart_hold_fine, as above in fine mode, 150 µs stop | ≥ 0 mV | 31.5 mV | 32.7 mV | 31.0 mV | extracted | met |
+| project: restart_hold_fine_short, fine mode, 10 µs stop | ≥ 0 mV | 32.0 mV | | | extracted | met |
+| project: restart_assert, clock stopped with VMON above, BO_N low from the last clock edge | ≤ 1 µs | 0.284 µs | 0.445 µs | 0.224 µs | extracted | met |
+| project: restart_release_fast, clock restart to BO_N high | ≤ 40 µs | 32.16 µs | 32.16 µs | 32.16 µs | extracted | met |
+| project: restart_release_fine, clock restart to BO_N high | ≤ 150 µs | 118.2 µs | | | extracted | met |
+| project: filter_tau_fast | ≤ 4 µs | 2.55 µs | 3.04 µs | 2.07 µs | extracted (core alone) | met |
+| project: filter_dc_error at codes 16, 22, 29, 234 (at VMON) | ±14 mV | −6.8 to +1.7 mV | −5.2 to +1.2 mV | −9.1 to +1.9 mV | extracted | met |
+| project: driver_edge_skew | ±100 ps | −17.4 ps | −48.7 ps | +4.2 ps | extracted (core alone) | met |
 
-The power splits into 46.3 µW from VDD (analog 13.8, logic 32.4), 8.98 µW from VMON through the divider and 0.75 µW from the reference. The logic is the modulator's routed netlist from the kit's OpenROAD flow, with its clock tree of twelve clkbuf_4 and each net's extracted wire capacitance (design review R11); the synthesised cells alone, with no tree or wires, had given 20.9 µW. It is simulated over one fine period of the power-on hold, when it counts and sends the fine stream as after `ready` and the hold counter runs as well, so it bounds the logic's power after `ready`.
+The power splits into 50.1 µW from VDD (analog 15.8, logic 34.2), 8.98 µW from VMON through the divider and 1.14 µW from the reference. The logic is the modulator's routed netlist from the kit's OpenROAD flow, with its clock tree and each net's extracted wire capacitance (design review R11), simulated with ngspice's device bypass, which read the same power to 0.06 % in 72 % of the time (design notes, CI time). It is simulated over one fine period of the power-on hold, when it counts and sends the fine stream as after `ready` and the hold counter runs as well, so it bounds the logic's power after `ready`. The analog part from VDD grew from 13.8 µW in the previous run with the clock-loss detector and the driver's VREF-domain inverter.
 
-The trip spread with mismatch (trip_typical) sits beside the offset: the offset's σ of 2.3 mV at the comparator input is 7 mV at VMON, and the ten trip samples at code 22 spread with σ 8.5 mV about a mean of −3.8 mV, the worst at −16.2 mV. The offset samples have a mean of −0.46 mV at 0.6 V and −0.39 mV at 1.1 V, and lie between −4.75 and +4.5 mV. These samples differ from those of earlier runs (σ 2.5 mV, trip σ 6.1 mV) because the watchdog's devices changed the order in which the fixed seeds reach the latch's devices, not because any device moved. VMON falls 4 mV between two fast decisions, so each trip figure carries up to −4 mV of that step. The powerup margins sit at VDD/2 because BO_N stays at 0 V throughout; powerup_input_margin shows the comparator's own margin, about 100 mV at VMON, at every strobe from `ready` to 120 µs.
+The trip benches resolve the trip point to 0.5 mV at VMON: a first pass at 2 mV/µs (4 mV a fast decision) finds the first fall, and a second pass turns VMON back up past it and falls at 0.25 mV/µs (31.25 µV/µs in fine mode); the figure is the middle of the second pass's last high and first low decision. The trip spread with mismatch sits beside the offset: the offset's σ of 2.46 mV at the comparator input is 7.4 mV at VMON, and the ten trip samples at code 22 spread with σ 6.4 mV about a mean of −1.5 mV, the worst at −13.1 mV. The offset samples have a mean of −1.26 mV at 0.6 V and −1.14 mV at 1.1 V, and lie between −7.25 and +3.75 mV. The mean moved from −0.46 mV in the previous run; the clock-loss detector's devices again changed the order in which the fixed seeds reach the latch's devices, and the nominal offset at tt moved from −0.25 to −0.50 mV with the ABBA loads (design notes). powerup_hold sits at VDD/2 because BO_N stays at 0 V throughout; powerup_input_margin shows the comparator's own margin, about 94 mV at VMON, at every strobe from `ready` to 120 µs. The first fine decision after the power-on hold, five fine periods before `ready` and so not shown on BO_N, has a margin of −9.8 mV at tt, −2.3 mV at ss_cold and −19.3 mV at ff_hot (first_margin_mv of powerup_fine; the fast cutoff leaves the slow bits unaveraged, and the transmission gate's opening takes 3.9 mV from vdac, design review B6).
 
-The model's parameters, measured at each corner on the extracted core (path resistance per mode and stream state, filter and vdiv capacitance, pulse-area offset, divider ratio and Thevenin resistance, preamp gain and pole, comparator offset and delay), are tabled in the datasheet. Its fast trip points and the transistors' fall on the same 4 mV step of the ramp at every corner. One trip at code 16 at tt took 10.7 ms on the model against 103 s on transistors, about 9,600 times faster (one run of each on the same parameters and netlists, at tt on commit b427c7c). The fine INL is a small odd and even sawtooth from the count of pulse edges, 0.03 LSB at most.
+The model's parameters, measured at each corner on the extracted core (path resistance per mode and stream state, filter and vdiv capacitance, pulse-area offset, divider ratio and Thevenin resistance, preamp gain and pole, comparator offset and delay), are tabled in the datasheet. The model runs the trip benches' two passes, and its trip lies within 1.1 mV of the transistors' at codes 16 and 29. One trip at code 16 at tt took 10.7 ms on the model against 103 s on transistors, about 9,600 times faster (one run of each on the same parameters and netlists, at tt on commit b427c7c, before the trip's second pass). The fine INL is a small odd and even sawtooth from the count of pulse edges, 0.04 LSB at most.
 
-The planted faults, each a patch applied to a copy: divider_tap_low (the divider tapped one unit low) fails flag_delay; tg_nfet_gate_on_fastb (the transmission gate's nfet gate on the wrong phase, in the schematic and the layout alike, so LVS still matches) fails inl_fine at 15 LSB through the model; ready_not_reset (the modulator's ready register left out of its reset) fails reset_failures; swapped_preamp_outputs (a patch to the layout script) and bo_n_stuck_low (a schematic edit of the latch) fail the core's LVS.
+The planted faults, each a patch applied to a copy: divider_tap_low (the divider tapped one unit low) fails flag_delay; tg_nfet_gate_on_fastb (the transmission gate's nfet gate on the wrong phase, in the schematic and the layout alike, so LVS still matches) fails inl_fine at 15.5 LSB through the model; ready_not_reset (the modulator's ready register left out of its reset) fails reset_failures; swapped_preamp_outputs (a patch to the layout script) and bo_n_stuck_low (a schematic edit of the latch) fail the core's LVS.
 
-Crossings of the specification's ranges beyond the three corners (`make crossings`, outside CI) are recorded in doc/crossings.md, which the script writes. Its last run, on the drawn core of commit 3dc5f5c (with the clock-loss detector, the fourth driver and the ABBA loads), meets all 72 row results at the nine crossings: τ_fast 1.83 to 3.46 µs, edge skew −51.6 to +6.7 ps, flag_delay at most 2.953 µs, clockloss_timeout 258 to 371 ns.
+Crossings of the specification's ranges beyond the three corners (`make crossings`, outside CI) are recorded in doc/crossings.md, which the script writes. Its last run, on the drawn core of commit 3dc5f5c (with the clock-loss detector, the fourth driver and the ABBA loads, as in the sign-off run), meets all 72 row results at the nine crossings: τ_fast 1.83 to 3.46 µs, edge skew −51.6 to +6.7 ps, flag_delay at most 2.953 µs, clockloss_timeout 258 to 371 ns.
 
-Run times in that run: `.ci/run` took 37.7 minutes of wall time and 188 minutes of CPU on 8 cores. The power bench is the longest job (24.5 minutes, its analog and logic simulations side by side, the routed logic the longer), and it starts only once the locked rows' benches ahead of it have been handed out, six minutes in. CI aims at 30 minutes; the power bench's routed logic keeps it above that (see the design notes). Per simulation at tt, one ngspice thread each with eight at once, so these are close to CPU time: preamp 5 s, filter_tau 14 s, filter_dc 30 s a code, clockstop 36 s a stop, codewrite 36 s a skew, step 41 s, offset 20 s a sample (100 samples), kick 49 s, modechange 65 s a direction, powerup 78 s, modechange_hold 97 s, trip 100 s a run (9 corner runs and 10 mismatch samples), powerup_fine 135 s a phase, trip_fine 198 s, model 251 s a corner (two transistor trips and the block runs, in parallel); the spec check took 31 minutes and the planted faults 4.3; the flow takes about 2 minutes in `make build`.
+Run times in that run: `.ci/run` took 86.5 minutes of wall time and 554 minutes of CPU on 8 cores; the monitor's spec check took 67.1 minutes and its planted faults 16.3 (flag_delay's step bench at three corners, then inl_fine's model bench at three corners; two runs of one bench from another checkout shared the machine for 3.5 of those minutes). The spec check is bound by CPU: its runs add up to about 494 minutes with eight at once, the largest trip (19 runs, 79 minutes), restart (14 runs, 74), powerup_fine (9 runs, 61), offset (100 samples, 57), strobestuck (6 runs, 42), power (25), model (24), step (3 runs, 24), filter_dc (12 runs, 23) and modechange (6 runs, 22); these are each run's wall time with eight at once, so near its CPU time. The power bench ran 25.2 minutes from 15 minutes in, and was not the last to finish. CI aims at 30 minutes and misses it: the benches that now find each row's worst case (the trip's second pass, the step's 20 leads, the clock restarts at every corner, the stuck strobe, the codewrite's three edges) more than doubled the spec check's CPU. The flow takes about 3 minutes in `make build`.
 
 The datasheet, doc/datasheet.md, is written by `make datasheet` from this run.
 

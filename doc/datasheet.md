@@ -14,13 +14,14 @@ Two modes are offered. Fine mode resolves 8 bits and decides once per 256 clocks
    (SystemVerilog)   fast ──────────────────────────────┘                                       │
                      strobe, ready ─────────────────────────────────────────────────→ latch     │
                      dec ←───────────────────────────────────────────────────────────────────────┘
+                     lost ←─[clock-loss detector]─ CLK        lost → latch's output gate
 ```
 
 The driver, filter, preamplifier and latch, with a 3.4 pF MIM hold capacitor on vdiv, form the core, one drawn and extracted cell. The divider of twelve equal res_high_po units (1.2 MΩ, 267 kΩ Thevenin at vdiv) is placed beside it, and the modulator is synthesised logic.
 
 ## Source of the figures
 
-Every figure below comes from the sign-off run of commit 307b5e3, 2026-12-24 08:38 UTC, clean tree (verdict OPEN), unless its table or caption names another run. The date is the end of the run. The commit and the state of the tree were recorded beside the run as it started. The netlist column says what was simulated. "Extracted core" is the Magic extraction of the core's layout with its wiring capacitance, "divider schematic" the divider as drawn in SPICE, "leaf schematic" a block's own schematic, and "model" the real-number model with its parameters taken from block runs at the same corner. The typical value is the tt corner (tt, 1.8 V, 27 °C). Minimum and maximum are taken over tt, ss_cold (ss, 1.62 V, −40 °C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 85 °C, resistors and capacitors low), with VREF an ideal 1.2 V source behind 1 kΩ at every corner.
+Every figure below comes from the sign-off run of commit f9ac172, 2026-12-24 20:57 UTC, clean tree (verdict PASS), unless its table or caption names another run. The date is the end of the run. The commit and the state of the tree were recorded beside the run as it started. The netlist column says what was simulated. "Extracted core" is the Magic extraction of the core's layout with its wiring capacitance, "divider schematic" the divider as drawn in SPICE, "leaf schematic" a block's own schematic, and "model" the real-number model with its parameters taken from block runs at the same corner. The typical value is the tt corner (tt, 1.8 V, 27 °C). Minimum and maximum are taken over tt, ss_cold (ss, 1.62 V, −40 °C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 85 °C, resistors and capacitors low), with VREF an ideal 1.2 V source behind 1 kΩ at every corner.
 
 ## Pins
 
@@ -65,133 +66,139 @@ MODE and CODE are asynchronous to CLK. Each passes a three-stage synchroniser th
 |---|---|---|---|---|---|---|
 | POR_N rise to `ready`, fast mode | code 22 | 32.2 | 32.2 | 32.2 | µs | extracted core, divider schematic |
 | POR_N rise to `ready`, fine mode | code 143, worst of three reset phases | 112 | 112 | 112 | µs | extracted core, divider schematic |
-| Flag delay, fast mode | code 22, VMON steps from 100 mV above to 100 mV below the threshold, worse of a step just after and just before a strobe | 2.1 | 2.1 | 2.11 | µs | extracted core, divider schematic |
+| Flag delay, fast mode | code 22, VMON steps from 100 mV above to 100 mV below the threshold; worst of 20 steps 0.05 to 1.95 µs before a strobe, 0.1 µs apart | 2.55 | 2.75 | 2.86 | µs | extracted core, divider schematic |
 | Flag delay after a change to fast mode | CODE 176, VMON steps 1 µs after the wrap that starts fast mode | 1.03 | 1.03 | 1.04 | µs | extracted core, divider schematic |
 | Flag delay after a change to fine mode | CODE 176, as above; BO_N asserts at the first fine decision | 15 | 15 | 15 | µs | extracted core, divider schematic |
-| Watchdog timeout | fast mode, code 22: CLK stopped low, high, or high with the strobe high, to BO_N low; the worst of the three | 38 | 62.3 | 109 | µs | extracted core, divider schematic |
+| Clock stop to BO_N low | CODE 176, fast mode, VMON 100 mV above the threshold, CLK stopped low: from the last clock edge | 0.224 | 0.284 | 0.445 | µs | extracted core, divider schematic |
+| Clock restart to BO_N high, fast mode | as above, after a 10 µs stop | 32.2 | 32.2 | 32.2 | µs | extracted core, divider schematic |
+| Clock restart to BO_N high, fine mode | as above, tt |  | 118 |  | µs | extracted core, divider schematic |
+| Comparator margin after a clock restart | CODE 176, VMON 28.1 mV below the threshold, CLK stopped 10 µs low or 150 µs high in fast mode, or 150 µs high in fine mode: vdac less vdiv at VMON at the first decisions after `ready` returns, the least of the three cases | 20.8 | 22.3 | 24.1 | mV | extracted core, divider schematic |
+| Strobe watchdog timeout | fast mode, code 22, CLK running, the strobe wire held low or high: to BO_N low, the worse of the two | 38 | 62.3 | 109 | µs | extracted core, divider schematic |
 
-If CLK stops after `ready`, with the strobe held high or low, a clock-free watchdog in the latch asserts BO_N once no rising strobe edge has come for its timeout. Each strobe edge refills a MIM capacitor through a short pulse, a current mirrored from the preamplifier's bias resistor drains it, and an inverter on it gives the fourth input of the output gate. The timeout is longer than a fine period at every corner.
+If CLK stops, held high or low, a clock-free clock-loss detector in the core sets a flag that holds BO_N low through the output gate within a fraction of a microsecond of the last edge. The detector holds two timers, one recharged while CLK is high and one while it is low, each bled by a current mirrored from the preamplifier's bias. The flag goes to the modulator, which drops `ready` and reruns the 512-clock hold and the ready sequence once the clock returns, so BO_N stays low until the filter has settled again and a decision has been taken. The flag clears once `ready` is low and the clock runs.
+
+A strobe that sticks while the clock runs is caught by a second, slower watchdog in the latch. Each rising strobe edge refills a MIM capacitor through a short pulse, a current mirrored from the preamplifier's bias resistor drains it, and an inverter on it gives an input of the output gate. Its timeout is longer than a fine period at every corner.
 
 ## Electrical characteristics
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Netlist |
 |---|---|---|---|---|---|---|
-| Trip point error, fast code 16 | trip point less 16 × 112.5 mV, VMON falling at 2 mV/µs | −0.215 | −0.212 | −0.212 | mV | extracted core, divider schematic |
-| Trip point error, fast code 22 | trip point less 22 × 112.5 mV, VMON falling at 2 mV/µs | −0.221 | −0.217 | −0.217 | mV | extracted core, divider schematic |
-| Trip point error, fast code 29 | trip point less 29 × 112.5 mV, VMON falling at 2 mV/µs | −0.227 | −0.224 | −0.224 | mV | extracted core, divider schematic |
-| Trip point error with mismatch, fast code 22 | 10 fixed-seed samples at tt: least, mean, greatest | −16.2 | −3.82 | 7.78 | mV | extracted core, divider schematic |
-| Trip point spread with mismatch, fast code 22 | standard deviation of the same samples; worst sample −16.2 mV |  | 8.53 |  | mV | extracted core, divider schematic |
-| Trip point error, fine mode | CODE 176, VMON falling at 0.25 mV/µs, tt |  | 0.955 |  | mV | extracted core, divider schematic |
-| Comparator input offset, standard deviation | common mode 0.6 V, 50 fixed-seed samples at tt, untrimmed |  | 2.33 |  | mV | extracted core |
-| Comparator input offset, standard deviation | common mode 1.1 V, 50 fixed-seed samples at tt, untrimmed |  | 2.28 |  | mV | extracted core |
-| Comparator input offset, samples | common mode 0.6 V: least, mean, greatest | −4.75 | −0.46 | 4.5 | mV | extracted core |
-| Comparator input offset, samples | common mode 1.1 V: least, mean, greatest | −4.75 | −0.385 | 4.5 | mV | extracted core |
-| Fine-mode INL | codes 128 to 234, endpoint fit, offset excluded; greatest magnitude, worst corner ff_hot |  | 0.0192 | 0.0285 | LSB | model |
-| Settling after a code step | CODE 128 to 234 in fine mode: largest distance of the strobed filter output from its final value from the 24th fine period on | 0 | 0.006 | 0.039 | mV | model |
-| Model against transistors | largest distance of the fast trip points at codes 16 and 29, at VMON | 0.091 | 0.092 | 0.095 | mV | model and extracted core, divider schematic |
-| Fast cutoff time constant | driver and filter | 2.43 | 3.03 | 3.66 | µs | leaf schematics (driver, filter, preamp) |
-| vdiv excursion at the strobe edges | fast mode, code 22, VMON on the threshold | 0.348 | 0.49 | 0.676 | mV | extracted core, divider schematic |
+| Trip point error, fast code 16 | trip point less 16 × 112.5 mV, resolved to 0.5 mV on a second, slower pass | −2.1 | −0.588 | 0.915 | mV | extracted core, divider schematic |
+| Trip point error, fast code 22 | trip point less 22 × 112.5 mV, resolved to 0.5 mV on a second, slower pass | −3.11 | −2.1 | −0.101 | mV | extracted core, divider schematic |
+| Trip point error, fast code 29 | trip point less 29 × 112.5 mV, resolved to 0.5 mV on a second, slower pass | −0.625 | 1.38 | 2.4 | mV | extracted core, divider schematic |
+| Trip point error with mismatch, fast code 22 | 10 fixed-seed samples at tt: least, mean, greatest | −13.1 | −1.45 | 5.9 | mV | extracted core, divider schematic |
+| Trip point spread with mismatch, fast code 22 | standard deviation of the same samples; worst sample −13.1 mV |  | 6.36 |  | mV | extracted core, divider schematic |
+| Trip point error, fine mode | CODE 176, resolved to 0.5 mV on a second, slower pass, tt |  | 3.27 |  | mV | extracted core, divider schematic |
+| Comparator input offset, standard deviation | common mode 0.6 V, 50 fixed-seed samples at tt, untrimmed |  | 2.46 |  | mV | extracted core |
+| Comparator input offset, standard deviation | common mode 1.1 V, 50 fixed-seed samples at tt, untrimmed |  | 2.45 |  | mV | extracted core |
+| Comparator input offset, samples | common mode 0.6 V: least, mean, greatest | −7.25 | −1.25 | 3.75 | mV | extracted core |
+| Comparator input offset, samples | common mode 1.1 V: least, mean, greatest | −7 | −1.14 | 3.75 | mV | extracted core |
+| Fine-mode INL | codes 128 to 234, endpoint fit, offset excluded; greatest magnitude, worst corner ff_hot |  | 0.0255 | 0.0371 | LSB | model |
+| Settling after a code step | CODE 128 to 234 in fine mode: largest distance of the strobed filter output from its final value from the 24th fine period on | 0 | 0.002 | 0.015 | mV | model |
+| Model against transistors | largest distance of the fast trip points at codes 16 and 29, at VMON | 0.59 | 0.59 | 1.09 | mV | model and extracted core, divider schematic |
+| Fast cutoff time constant | driver and filter | 2.07 | 2.55 | 3.04 | µs | extracted core |
+| vdiv excursion at the strobe edges | fast mode, code 22, VMON on the threshold | 0.36 | 0.506 | 0.696 | mV | extracted core, divider schematic |
 | Preamplifier input noise, estimate | common mode 0.6 V, tt, rms from 10 kHz to 10 GHz; density 26.3 nV/√Hz at 1 MHz, 31.1 nV/√Hz at 10 kHz |  | 0.3 |  | mV | leaf schematics (latch, preamp), .noise |
 | Preamplifier input noise, estimate | common mode 1.1 V, tt, rms from 10 kHz to 10 GHz; density 24.8 nV/√Hz at 1 MHz, 30.1 nV/√Hz at 10 kHz |  | 0.284 |  | mV | leaf schematics (latch, preamp), .noise |
-| Supply power from VDD | fine mode, code 128, VMON 3.3 V, tt |  | 46.3 |  | µW | extracted core, divider schematic, modulator as its routed netlist |
+| Supply power from VDD | fine mode, code 128, VMON 3.3 V, tt |  | 50.1 |  | µW | extracted core, divider schematic, modulator as its routed netlist |
 | Supply power from VMON | as above |  | 8.98 |  | µW | extracted core, divider schematic, modulator as its routed netlist |
-| Supply power from VREF | as above |  | 0.748 |  | µW | extracted core, divider schematic, modulator as its routed netlist |
-| Total power | as above; analog 23.6 µW, logic 32.4 µW |  | 56 |  | µW | extracted core, divider schematic, modulator as its routed netlist |
+| Supply power from VREF | as above |  | 1.14 |  | µW | extracted core, divider schematic, modulator as its routed netlist |
+| Total power | as above; analog 25.9 µW, logic 34.2 µW |  | 60.2 |  | µW | extracted core, divider schematic, modulator as its routed netlist |
 
-The trip points lie on the 4 mV grid of the ramp between two fast decisions, so each fast trip figure carries up to −4 mV of that step. The logic's power is that of the modulator's routed netlist from the kit's OpenROAD flow, with its clock tree and each net's extracted wire capacitance, over a fine period of the power-on hold.
+Each trip point is found in two passes. VMON falls at 2 mV/µs (0.25 mV/µs in fine mode) to the first fall of BO_N, which brackets the trip within one decision's 4 mV. VMON then rises 3 mV (1 mV in fine mode) above that bracket and falls again at 0.25 mV/µs (31.25 µV/µs), 0.5 mV a decision, and the trip point is the middle of the second pass's last high and first low decision. The logic's power is that of the modulator's routed netlist from the kit's OpenROAD flow, with its clock tree and each net's extracted wire capacitance, over a fine period of the power-on hold.
 
 ## Power-up
 
-BO_N is the output of an AND gate on VDD of the latch's decision, `ready`, POR_N and the watchdog's output, built to work from VDD = 0.9 V. With VDD ramping from 0 V at 81 mV/µs (1.62 V in 20 µs) to its value at the corner, POR_N released at VDD = 1.5 V and VMON held 100 mV below the code-22 fast threshold, BO_N stays low from VDD = 0.9 V to 120 µs.
+BO_N is the output of an AND gate on VDD of the latch's decision, `ready` (gated by the clock-loss flag), POR_N and the strobe watchdog's output, built to work from VDD = 0.9 V. With VDD ramping from 0 V at 81 mV/µs (1.62 V in 20 µs) to its value at the corner, POR_N released at VDD = 1.5 V and VMON held 100 mV below the code-22 fast threshold, BO_N stays low from VDD = 0.9 V to 120 µs.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Netlist |
 |---|---|---|---|---|---|---|
-| BO_N margin below VDD / 2 | fast, code 22, from VDD = 0.9 V to 120 µs | 450.1 | 450.2 | 450.2 | mV | extracted core, divider schematic |
-| Comparator margin after `ready` | vdac less vdiv at each strobe to 120 µs, referred to VMON | 97.7 | 98.9 | 100 | mV | extracted core, divider schematic |
-| BO_N margin below VDD / 2, fine mode | code 143, VMON 1.5 LSB below, worst of three reset phases | 450.1 | 450.2 | 450.2 | mV | extracted core, divider schematic |
-| BO_N margin below VDD / 2 after a change to fine mode | code 183, VMON one fine LSB below, through the fine window and three decisions | 785 | 872 | 961 | mV | extracted core, divider schematic |
+| BO_N margin below VDD / 2 | fast, code 22, from VDD = 0.9 V to 120 µs | 450 | 450.4 | 450.4 | mV | extracted core, divider schematic |
+| Comparator margin after `ready` | vdac less vdiv at each strobe to 120 µs, referred to VMON | 92.6 | 93.9 | 95.6 | mV | extracted core, divider schematic |
+| Comparator margin, fine mode | code 143, VMON 1.5 LSB below: vdac less vdiv at each fine strobe from the end of the hold to three decisions after `ready`, referred to VMON; worst of three reset phases | 22 | 22.3 | 23.8 | mV | extracted core, divider schematic |
+| Comparator margin after a change to fine mode | code 183, VMON one fine LSB below: vdac less vdiv at each fine strobe through the fine window and three decisions, referred to VMON | 12.1 | 13.7 | 15.3 | mV | extracted core, divider schematic |
 
-A margin of about VDD / 2 means that BO_N stayed at 0 V throughout.
+A BO_N margin of about VDD / 2 means that BO_N stayed at 0 V throughout. The fine-mode rows fail where BO_N crosses VDD / 2 at any time in their interval.
 
 ![power-up](powerup.png)
 
-Power-up at tt (sign-off run of commit 307b5e3, 2026-12-24 08:38 UTC, clean tree): VDD, POR_N, `ready` and BO_N above, and the comparator's inputs below. vdac charges from 0 V through the fast cutoff during the hold and settles above vdiv, so the first decision after `ready` keeps BO_N low.
+Power-up at tt (sign-off run of commit f9ac172, 2026-12-24 20:57 UTC, clean tree): VDD, POR_N, `ready` and BO_N above, and the comparator's inputs below. vdac charges from 0 V through the fast cutoff during the hold and settles above vdiv, so the first decision after `ready` keeps BO_N low.
 
 ## Curves
 
 ![fast trip error](trip_error.png)
 
-Fast-mode trip point error at codes 16, 22 and 29 at the three corners, with the ten mismatch samples at code 22 (extracted core, divider schematic; sign-off run of commit 307b5e3, 2026-12-24 08:38 UTC, clean tree).
+Fast-mode trip point error at codes 16, 22 and 29 at the three corners, with the ten mismatch samples at code 22 (extracted core, divider schematic; sign-off run of commit f9ac172, 2026-12-24 20:57 UTC, clean tree).
 
 ![step response](step.png)
 
-VMON steps from 100 mV above to 100 mV below the code-22 fast threshold, once just after a strobe and once just before one, at tt (sign-off run of commit 307b5e3, 2026-12-24 08:38 UTC, clean tree). BO_N falls 1.9 µs after the first step and 2.1 µs after the second. vdiv follows VMON / 3 with the time constant of the divider's 267 kΩ and the 3.4 pF hold capacitor (0.9 µs), so a step that comes just before a strobe is decided at the next one. vdac carries the DDPM ripple, and the strobe samples it where the ripple crosses its mean.
+VMON steps from 100 mV above to 100 mV below the code-22 fast threshold at tt (sign-off run of commit f9ac172, 2026-12-24 20:57 UTC, clean tree). The bench steps it 20 times, 0.05 to 1.95 µs before a strobe, and the plot shows the step with the longest delay, 0.751 µs before a strobe, where BO_N falls 2.75 µs later, and the step 0.851 µs before a strobe, where it falls after 0.854 µs. vdiv follows VMON / 3 with the time constant of the divider's 267 kΩ and the 3.4 pF hold capacitor (0.9 µs), so a step that comes less than about that before a strobe is decided at the next one. vdac carries the DDPM ripple, and the strobe samples it where the ripple crosses its mean.
 
 ![offset histogram](offset_histogram.png)
 
-Input-referred comparator offset of the 50 fixed-seed samples at each common mode, at tt (extracted core; sign-off run of commit 307b5e3, 2026-12-24 08:38 UTC, clean tree).
+Input-referred comparator offset of the 50 fixed-seed samples at each common mode, at tt (extracted core; sign-off run of commit f9ac172, 2026-12-24 20:57 UTC, clean tree).
 
 ![fine INL](inl_fine.png)
 
-Fine-mode INL against CODE at the worst corner, ff_hot, after an endpoint fit (model; sign-off run of commit 307b5e3, 2026-12-24 08:38 UTC, clean tree).
+Fine-mode INL against CODE at the worst corner, ff_hot, after an endpoint fit (model; sign-off run of commit f9ac172, 2026-12-24 20:57 UTC, clean tree).
 
 ## Model parameters
 
-The real-number model takes these parameters from block runs at each corner (sign-off run of commit 307b5e3, 2026-12-24 08:38 UTC, clean tree).
+The real-number model takes these parameters from block runs at each corner (sign-off run of commit f9ac172, 2026-12-24 20:57 UTC, clean tree).
 
 | Parameter | Unit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| r_fine_high_600 | ohm | 3015330 | 3226710 | 2748680 |
-| r_fine_low_600 | ohm | 3015010 | 3226420 | 2748220 |
-| r_fast_high_600 | ohm | 304287 | 325537 | 277545 |
-| r_fast_low_600 | ohm | 303706 | 324763 | 277061 |
-| r_fine_high_1100 | ohm | 3015410 | 3226810 | 2748780 |
-| r_fine_low_1100 | ohm | 3015000 | 3226400 | 2748240 |
-| r_fast_high_1100 | ohm | 304278 | 325523 | 277540 |
-| r_fast_low_1100 | ohm | 303710 | 324769 | 277065 |
-| c_f | F | 1.079e−11 | 1.204e−11 | 9.605e−12 |
-| area_fine | s | 3.077e−11 | 1.153e−10 | −8.323e−12 |
-| area_fast | s | 1.072e−10 | 1.762e−10 | 6.378e−11 |
+| r_fine_high_600 | ohm | 2747240 | 2939820 | 2504320 |
+| r_fine_low_600 | ohm | 2746080 | 2938620 | 2503090 |
+| r_fast_high_600 | ohm | 237591 | 254160 | 216762 |
+| r_fast_low_600 | ohm | 236052 | 252300 | 215439 |
+| r_fine_high_1100 | ohm | 2747310 | 2939900 | 2504520 |
+| r_fine_low_1100 | ohm | 2746060 | 2938600 | 2503110 |
+| r_fast_high_1100 | ohm | 237576 | 254140 | 216763 |
+| r_fast_low_1100 | ohm | 236055 | 252304 | 215443 |
+| c_f | F | 1.079e−11 | 1.204e−11 | 9.6e−12 |
+| area_fine | s | 1.258e−10 | 2.438e−10 | 5.097e−11 |
+| area_fast | s | 9.644e−11 | 1.931e−10 | 3.765e−11 |
 | ratio_1800 | 1 | 0.3333 | 0.3333 | 0.3333 |
 | ratio_3300 | 1 | 0.3333 | 0.3333 | 0.3333 |
 | r_thevenin | ohm | 269536 | 294877 | 240071 |
 | c_div | F | 3.628e−12 | 4.042e−12 | 3.237e−12 |
 | gain_600 | 1 | 8.779 | 8.223 | 9.02 |
 | gain_1100 | 1 | 9.745 | 9.418 | 9.865 |
-| vos_600 | V | −0.00015 | −5e−05 | −0.00025 |
-| vos_1100 | V | −0.00015 | 5e−05 | −0.00025 |
-| ron_fine_high_600 | ohm | 1607 | 1646 | 1586 |
-| ron_fine_low_600 | ohm | 1277 | 1334 | 1199 |
-| ron_fast_high_600 | ohm | 1609 | 1648 | 1588 |
-| ron_fast_low_600 | ohm | 1279 | 1337 | 1200 |
-| ron_fine_high_1100 | ohm | 1607 | 1646 | 1586 |
-| ron_fine_low_1100 | ohm | 1277 | 1334 | 1199 |
-| ron_fast_high_1100 | ohm | 1607 | 1646 | 1586 |
-| ron_fast_low_1100 | ohm | 1281 | 1339 | 1202 |
-| tau_fast_step | s | 3.261e−06 | 3.895e−06 | 2.647e−06 |
-| area_dds_fine | s | 3.073e−11 | 1.15e−10 | −8.214e−12 |
-| tau_p_600 | s | 5.952e−09 | 6.536e−09 | 5.305e−09 |
-| tau_p_1100 | s | 5.828e−09 | 6.381e−09 | 5.204e−09 |
-| delay_rise_driver | s | 3.116e−10 | 3.692e−10 | 3.115e−10 |
-| delay_fall_driver | s | 3.234e−10 | 4.132e−10 | 2.694e−10 |
-| t_decide_fall | s | 3.1e−09 | 5e−09 | 2.2e−09 |
+| vos_600 | V | −0.00035 | −0.00015 | −0.00045 |
+| vos_1100 | V | −0.00025 | −5e−05 | −0.00035 |
+| ron_fine_high_600 | ohm | 1404 | 1427 | 1412 |
+| ron_fine_low_600 | ohm | 229.5 | 208.5 | 239.1 |
+| ron_fast_high_600 | ohm | 1405 | 1429 | 1394 |
+| ron_fast_low_600 | ohm | 229.7 | 208.6 | 239.2 |
+| ron_fine_high_1100 | ohm | 1404 | 1427 | 1519 |
+| ron_fine_low_1100 | ohm | 229.6 | 208.5 | 239.1 |
+| ron_fast_high_1100 | ohm | 1404 | 1428 | 1402 |
+| ron_fast_low_1100 | ohm | 229.8 | 208.7 | 239.3 |
+| tau_fast_step | s | 2.548e−06 | 3.043e−06 | 2.069e−06 |
+| area_dds_fine | s | 1.255e−10 | 2.436e−10 | 5.079e−11 |
+| tau_p_600 | s | 5.927e−09 | 6.509e−09 | 5.281e−09 |
+| tau_p_1100 | s | 5.802e−09 | 6.353e−09 | 5.181e−09 |
+| delay_rise_driver | s | 9.99e−11 | 1.204e−10 | 8.72e−11 |
+| delay_fall_driver | s | 3.81e−10 | 5.104e−10 | 3.034e−10 |
+| t_decide_fall | s | 3.1e−09 | 5.1e−09 | 2.3e−09 |
 | t_decide_rise | s | 3.4e−09 | 5.5e−09 | 2.5e−09 |
 | vref | V | 1.2 | 1.2 | 1.2 |
-| t_driver | s | 3.175e−10 | 3.912e−10 | 2.905e−10 |
-| tau_p | s | 5.89e−09 | 6.458e−09 | 5.254e−09 |
-| t_decide | s | 3.25e−09 | 5.25e−09 | 2.35e−09 |
-| tau_fine_model | s | 3.254e−05 | 3.887e−05 | 2.64e−05 |
-| tau_fast_model | s | 3.284e−06 | 3.921e−06 | 2.666e−06 |
+| t_driver | s | 2.404e−10 | 3.154e−10 | 1.953e−10 |
+| tau_p | s | 5.864e−09 | 6.431e−09 | 5.231e−09 |
+| t_decide | s | 3.25e−09 | 5.3e−09 | 2.4e−09 |
+| tau_fine_model | s | 2.964e−05 | 3.54e−05 | 2.404e−05 |
+| tau_fast_model | s | 2.563e−06 | 3.061e−06 | 2.081e−06 |
 
 ## Layout
 
-The core is one Magic cell drawn on the kit's device generators: the DAC region (driver, transmission gate, the filter's res_high_po array with a dummy at each end, and the MIM units) on the west, and the comparator region (the preamplifier's input pair as a common-centroid row with end dummies, interdigitated loads, and the StrongARM latch drawn mirror-symmetric) on the east.
+The core is one Magic cell drawn on the kit's device generators: the DAC region (driver, transmission gate, the filter's res_high_po array with a dummy at each end, and the MIM units) on the west, and the comparator region (the preamplifier's input pair as a common-centroid row with end dummies, loads in a common-centroid ABBA row, and the StrongARM latch drawn mirror-symmetric) on the east.
 
 ![core layout](core_layout.png)
 
 ## Known limits
 
-- A stopped clock asserts BO_N only after the watchdog's timeout, not at the next decision time.
+- A clock that stops for less than the clock-loss timeout (a few clock periods) is not detected; the filter drifts with the fast or fine time constant for that time.
 - The kit's res_high_po model has no voltage coefficient, so the nonlinearity of the divider's and the filter's resistors is not simulated, and the INL above does not include it.
-- ngspice has no periodic noise analysis and its devices are silent in transient, so no figure above includes noise. The preamplifier's input noise is an estimate from a small-signal .noise analysis of its schematic at its operating point with the latch in precharge as its load (make datasheet's .noise run, commit 307b5e3, 2026-12-24 08:38 UTC, clean tree): the output noise integrated from 10 kHz to 10 GHz, divided by the low-frequency gain (8.78 at 0.6 V). It leaves out the latch's own noise and the sampled noise of the hold capacitor on vdiv and of the filter capacitor.
+- ngspice has no periodic noise analysis and its devices are silent in transient, so no figure above includes noise. The preamplifier's input noise is an estimate from a small-signal .noise analysis of its schematic at its operating point with the latch in precharge as its load (make datasheet's .noise run, commit f9ac172, 2026-12-24 20:57 UTC, clean tree): the output noise integrated from 10 kHz to 10 GHz, divided by the low-frequency gain (8.78 at 0.6 V). It leaves out the latch's own noise and the sampled noise of the hold capacitor on vdiv and of the filter capacitor.
 - The logic's power is simulated over a fine period of the power-on hold, when the modulator counts and sends the fine stream as after `ready` and its hold counter also runs, so it bounds the power after `ready` from above.

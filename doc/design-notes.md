@@ -109,7 +109,9 @@ With the routed netlist the power bench took 32 minutes at tt on commit 6e6dae4 
 ## CI time: the power bench behind the offset samples
 The first `.ci/run` with the routed logic in the power bench took 47 minutes of wall time (commit dd2492b), over the 45 that CI may take. signoff hands out the benches in the order of the locked rows, so the power bench, the longest single job (about 24 minutes of routed logic), started only after the 100 offset samples had been handed out, twelve minutes in. Three changes shorten it, none of which moves a figure that was checked: the power bench runs its analog and logic simulations at once; it parses only the kit cells that the routed netlist uses; and the offset bench lets ngspice take steps of up to 50 ns between strobes instead of 5 ns, since each strobe edge is a breakpoint and the tight truncation tolerance (trtol = 1) follows the latch's regeneration. Eight offset samples at 0.6 V gave the same offsets to 1 µV with the longer step, in 21 s a sample instead of 46 (signoff sim with 8 samples, on commit dd2492b's decks, both at once on 8 cores). Looser solver settings for the routed logic were tried over a 4 µs window and rejected: trtol = 20 ran 30 % faster but counted 36.2 stream slots where 32 were sent and read 3.5 % more power, and neither Gear integration nor the sparse solver without KLU was faster. The next `.ci/run` (commit 307b5e3) took 37.7 minutes, with the power bench starting six minutes in and running 24.5; it gave the same power, 55.99 µW, to the last printed digit. CI still misses its 30-minute aim, because the routed logic alone takes about 24 minutes of one core.
 
-The routed logic's run was then profiled over its first 2 µs (the deck cut short, the kit's tt models, the routed netlist of commit 97bd4b9): 208 s, of which 154 s were spent evaluating devices, for 2207 accepted and 650 rejected timepoints. With ngspice's device bypass (a device whose terminal voltages moved less than the tolerances since its last evaluation is not evaluated again), the same 2 µs took 151 s and read 33.723 µW against 33.721 µW; a looser charge tolerance (chgtol = 1e-13) read 9.42 stream slots where 8 were sent, trtol = 10 read 5.4 % more power, and a 25 ns maximum step was no faster, so none of those was taken. The whole deck with and without bypass, run side by side beside `make crossings` on 8 cores, read 34.239 and 34.259 µW with 127.922 and 127.915 slots, in 21.8 and 30.3 minutes; the power bench now runs with bypass.
+The routed logic's run was then profiled over its first 2 µs (the deck cut short, the kit's tt models, the routed netlist of commit 97bd4b9): 208 s, of which 154 s were spent evaluating devices, for 2207 accepted and 650 rejected timepoints. With ngspice's device bypass (a device whose terminal voltages moved less than the tolerances since its last evaluation is not evaluated again), the same 2 µs took 151 s and read 33.723 µW against 33.721 µW; a looser charge tolerance (chgtol = 1e-13) read 9.42 stream slots where 8 were sent, trtol = 10 read 5.4 % more power, and a 25 ns maximum step was no faster, so none of those was taken. The whole deck with and without bypass, run side by side beside `make crossings` on 8 cores, read 34.239 and 34.259 µW with 127.922 and 127.915 slots, in 21.8 and 30.3 minutes; the power bench now runs with bypass. Bypass was not taken for the analog benches: the trip bench with it, at tt and code 22 on commit f9ac172's decks, read −1.603 mV where the sign-off run of the same commit read −2.103 mV, one 0.5 mV step of its second pass, so it moves what that bench measures.
+
+The `.ci/run` on a clean clone of commit f9ac172, with this issue's benches that find each row's worst case, took 86.5 minutes of wall time and 554 minutes of CPU. The monitor's spec check took 67.1 minutes and is bound by CPU, not by the power bench: its runs add up to about 494 minutes, most of it in the trip bench's second passes (19 runs, 79 minutes), the clock restarts at every corner (14 runs, 74), the fine power-up at three reset phases (9 runs, 61), the offset samples (100, 57) and the stuck strobe (6 runs, 42). The power bench started 15 minutes in and ran 25.2. CI misses its 30-minute aim by more than the power bench could give back.
 
 ## Step bench: two phases missed the worst delay
 The step bench stepped VMON 0.1 µs after and 0.1 µs before a strobe and printed 2.104 µs at tt and 2.106 µs at ss_cold. vdiv follows VMON through the divider's 267 kΩ and the 3.4 pF hold capacitor (τ 0.8 to 1.2 µs over the corners), so a step that comes just too late for vdiv to cross the threshold before a strobe is decided a whole fast period later, and that lead gives the longest delay. The bench now steps VMON 20 times in one run, 0.05 to 1.95 µs before a strobe in steps of 0.1 µs, one step every five fast periods so vdiv settles for at least five time constants at ss_cold before the next, and prints the longest delay with its lead. It gives 2.654 µs at a lead of 0.65 µs at tt and 2.856 µs at 0.85 µs at ss_cold (`signoff sim` of the step bench on commit 6c5eb63); the delay at a lead up to 0.1 µs longer can be that much higher. The run takes 172 s at tt and 178 s at ss_cold, against 43 s before.

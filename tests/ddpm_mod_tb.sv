@@ -299,6 +299,58 @@ module ddpm_mod_tb;
     end
   endtask
 
+  // a MODE change to fast before the first ready, with dec = 0 at every strobe (VMON below the
+  // threshold): the filter still holds the fine level, so ready must wait until the fast stream
+  // has run through the fast cutoff for 16 fast periods from the wrap that loads it, the settling
+  // that a change after ready opens, and then rise at the end of the next strobe
+  task automatic early_change(int switch_k);
+    int load_k;
+    int ready_k;
+    logic fast_bad;
+    string what;
+    what = $sformatf("fine start, MODE set to fast after rising edge %0d", switch_k);
+    load_k = -1;
+    ready_k = -1;
+    fast_bad = 1'b0;
+    por_n = 1'b0;
+    mode = 1'b0;
+    code = 8'd172;
+    dec = 1'b0;
+    wait_clocks(6);
+    #10;
+    por_n = 1'b1;
+    for (int k = 1; k <= switch_k + 2000 && ready_k < 0; k++) begin
+      @(posedge clk);
+      @(negedge clk);
+      #1;
+      if (k == switch_k)
+        mode = 1'b1;
+      if (load_k < 0 && dut.period_mode === 1'b1)
+        load_k = k;
+      if (load_k >= 0 && fast !== 1'b1 && !fast_bad) begin
+        fail($sformatf("%s: fast is %b after rising edge %0d, in the settling of fast mode", what, fast, k));
+        fast_bad = 1'b1;
+      end
+      if (ready === 1'b1)
+        ready_k = k;
+    end
+    if (load_k < 0)
+      fail($sformatf("%s: fast mode never loaded", what));
+    else if (ready_k < 0)
+      fail($sformatf("%s: ready did not rise within 2000 clocks", what));
+    else if (ready_k < load_k + 513)
+      fail($sformatf("%s: ready rose %0d clocks after the wrap that loaded fast mode, before 16 fast periods",
+                     what, ready_k - load_k));
+    else if (ready_k > load_k + 513)
+      fail($sformatf("%s: ready rose %0d clocks after the wrap that loaded fast mode, not at the strobe after 16 fast periods",
+                     what, ready_k - load_k));
+    dec = 1'b1;
+    code = 8'd176;
+    early_changes++;
+  endtask
+
+  int early_changes = 0;
+
   // mode-change window with a brown-out sample
   task automatic window_with_low(logic to_mode, int window_periods);
     logic reported;
@@ -526,6 +578,11 @@ module ddpm_mod_tb;
     // mode change to fast while fine settles
     startup(1'b0, 1000, 1'b1, 513, 1025, 1026, 1100);
 
+    // mode change to fast before the first ready, dec = 0: 20 us after POR_N (in the hold) and
+    // 40 us after it (in the fine wait)
+    early_change(320);
+    early_change(640);
+
     // codes in both modes, literal expectations
     check_code(1'b0, 8'd128, 128);
     check_code(1'b0, 8'd234, 234);
@@ -632,8 +689,8 @@ module ddpm_mod_tb;
       for (int c = 0; c < 256; c++)
         if (!covered[m][c])
           fail($sformatf("%s CODE %0d never checked", m == 1 ? "fast" : "fine", c));
-    $display("periods checked: fine %0d, fast %0d; skewed writes %0d; clock gaps %0d",
-             periods_checked[0], periods_checked[1], skewed_writes, clock_gaps);
+    $display("periods checked: fine %0d, fast %0d; skewed writes %0d; clock gaps %0d; early mode changes %0d",
+             periods_checked[0], periods_checked[1], skewed_writes, clock_gaps, early_changes);
     $display("failures = %0d", failures);
     done = 1'b1;
   end

@@ -170,6 +170,12 @@ monitor; project rows are its own, beyond the specification's.
        synchronised samples agree, and loaded at the wrap.
      - modulator testbench (skewed writes across a wrap), row logic_bench; codewrite
        bench, project row codewrite_hold at every corner
+   * - S4
+     - MODE set to fast in the hold or the fine wait raised ``ready`` at the first fast
+       strobe; BO_N rose with VMON 60 mV below the threshold.
+     - Serious
+     - A change loaded before ``ready`` reruns the hold.
+     - project rows modechange_early_hold, modechange_early_margin; modulator testbench
    * - B1
      - The fast trip rows read the ramp's 4 mV grid: VMON falls 4 mV between two
        decisions, so every corner and mismatch sample printed −0.21 + 4n mV, where a

@@ -36,6 +36,7 @@ module ddpm_mod (
   logic       accept;
   logic       lost_caught;
   logic       restart;
+  logic       rehold;
 
   // input synchroniser, clocked only in the last four clocks of a period and in reset
   assign sync_en = !running || (&count[4:2] && (period_mode || &count[7:5]));
@@ -120,12 +121,17 @@ module ddpm_mod (
     end
   end
 
+  // a MODE change loaded before ready rises (after reset or a clock restart) finds the filter at
+  // the old mode's level: the hold reruns from the wrap that loads it, then the ready sequence,
+  // as after reset
+  assign rehold = wrap && running && !armed && accept && sync2[8] != period_mode;
+
   // hold after power-on
   always_ff @(posedge clk or negedge por_n) begin
     if (!por_n) begin
       hold       <= 1'b1;
       hold_count <= 9'd0;
-    end else if (restart) begin
+    end else if (restart || rehold) begin
       hold       <= 1'b1;
       hold_count <= 9'd0;
     end else if (hold && running) begin
@@ -167,7 +173,10 @@ module ddpm_mod (
       armed        <= 1'b0;
       window       <= 1'b0;
       periods_left <= 4'd5;
-    end else if (strobe && !hold) begin
+    end else if (hold) begin
+      // the fine wait counts from the end of the last hold
+      periods_left <= 4'd5;
+    end else if (strobe) begin
       if (!armed) begin
         if (period_mode || periods_left == 4'd0) begin
           ready <= 1'b1;

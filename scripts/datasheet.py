@@ -17,6 +17,8 @@ from figures import log_figure, mean_sigma, meas_figure
 
 CORNERS = ["tt", "ss_cold", "ff_hot"]
 FAST_CODES = [16, 22, 29]
+# microseconds from POR_N to the MODE write in the modeearly bench: in the hold, in the fine wait
+EARLY = [20, 40]
 POWER = ["vdd_uw", "vmon_uw", "vref_uw", "analog_uw", "logic_uw", "total_uw"]
 MODEL = ["inl_lsb", "settle_mv", "agree_mv"]
 LEAVES = {"divider", "driver", "filter", "preamp", "latch"}
@@ -108,6 +110,15 @@ def run_folder(run, bench, folder):
     if not path.is_dir():
         raise ValueError(f"missing run folder {path}")
     return path
+
+
+def setting_folder(root, corner, key, value):
+    """The one run folder of a corner at a setting, named with the value as written (20) or as a float (20.0)."""
+    names = [f"{corner}_{key}_{value}", f"{corner}_{key}_{float(value)}"]
+    found = [Path(root) / name for name in dict.fromkeys(names) if (Path(root) / name).is_dir()]
+    if len(found) != 1:
+        raise ValueError(f"{len(found)} run folders {' or '.join(dict.fromkeys(names))} in {root}")
+    return found[0]
 
 
 def read_text(path):
@@ -518,6 +529,8 @@ def gather(run, substitutes, waves, noise):
     figures["restart_release_fine"] = by_corner(lines, "restart_release_fine", corners=["tt"], fastmode=0, stopcase=2)
     figures["restart_hold"] = {**{(1, stop): by_corner(lines, "restart_hold", fastmode=1, stopcase=stop) for stop in (0, 1)},
                                (0, 1): by_corner(lines, "restart_hold_fine", fastmode=0, stopcase=1)}
+    figures["early_hold"] = {change: by_corner(lines, "modechange_early_hold", tchange=change) for change in EARLY}
+    figures["early_margin"] = {change: by_corner(lines, "modechange_early_margin", tchange=change) for change in EARLY}
 
     # offset: the judged sigma, and the samples behind it from each run's log
     figures["offset_sigma"], figures["offset_samples"] = {}, {}
@@ -550,6 +563,14 @@ def gather(run, substitutes, waves, noise):
             return meas_figure(read_text(path / "run.log"), "tready") - deck_parameter(read_text(path / "run.sp"), "tpor")
         except ValueError as error:
             raise ValueError(f"{path}: {error}") from None
+    # an early MODE write to ready, as the modeearly deck prints it
+    def early_ready(corner, change):
+        path = setting_folder(bench_root("modeearly"), corner, "tchange", change)
+        try:
+            return log_figure(read_text(path / "run.log"), "ready_us")
+        except ValueError as error:
+            raise ValueError(f"{path}: {error}") from None
+    figures["early_ready"] = {change: {corner: early_ready(corner, change) for corner in CORNERS} for change in EARLY}
     figures["ready_fast"] = {corner: ready_delay("step", corner) for corner in CORNERS}
     figures["ready_fine"] = {corner: max(ready_delay("powerup_fine", f"{corner}_phase_{phase}") for phase in (0, 0.37, 0.71))
                              for corner in CORNERS}
@@ -565,6 +586,8 @@ def gather(run, substitutes, waves, noise):
     }
     figures["netlist"] = {name: "test input" if bench in substitutes else netlist_of(run_folder(run, bench, folder))
                           for name, (bench, folder) in where.items()}
+    figures["netlist"]["modeearly"] = ("test input" if "modeearly" in substitutes
+                                       else netlist_of(setting_folder(bench_root("modeearly"), "tt", "tchange", EARLY[0])))
 
     # power split and the model
     figures["power"] = read_power(bench_root("power"))
@@ -739,11 +762,24 @@ def document(figures, plot_names):
         "and opens a settling window of 16 fast or 5 fine periods, during which BO_N can assert at any decision "
         "but cannot deassert.",
         "",
+        "A MODE change that is loaded before `ready` has risen, in the hold or in the fine wait after reset or "
+        "a clock restart, finds the filter at the old mode's level. The modulator then reruns the 512-clock "
+        "hold from the wrap that loads it, and the new mode's ready sequence after it: `ready` rises 32 µs "
+        "after that wrap in fast mode and 112 µs after it in fine mode, and BO_N stays low until then. A write "
+        "loads at the first wrap at which it has been stable for three clocks, so `ready` follows a MODE write "
+        "to fast mode made in fine mode within 48.2 µs (one fine period, two clocks, the hold and a strobe), "
+        "and a write to fine mode made in fast mode within 114.2 µs. A MODE value held for three clocks before "
+        "POR_N rises is taken at the first wrap and needs no second hold.",
+        "",
         table(["Parameter", "Conditions", "Min", "Typ", "Max", "Unit", "Netlist"], [
             row3("POR_N rise to `ready`, fast mode", "code 22", {c: 1e6 * v for c, v in f["ready_fast"].items()},
                  "µs", netlist["flag_delay"]),
             row3("POR_N rise to `ready`, fine mode", "code 143, worst of three reset phases",
                  {c: 1e6 * v for c, v in f["ready_fine"].items()}, "µs", netlist["powerup_fine"]),
+            row3("MODE write before `ready` to `ready`, fine to fast mode", "CODE 172, MODE set to fast 20 µs "
+                 "after POR_N (in the hold) or 40 µs after it (in the fine wait): from the write, the longer of the "
+                 "two", {c: max(f["early_ready"][change][c] for change in EARLY) for c in CORNERS}, "µs",
+                 netlist["modeearly"]),
             row3("Flag delay, fast mode", "code 22, VMON steps from 100 mV above to 100 mV below the threshold; "
                  "worst of 20 steps 0.05 to 1.95 µs before a strobe, 0.1 µs apart", f["flag_delay"], "µs",
                  netlist["flag_delay"]),
@@ -846,6 +882,14 @@ def document(figures, plot_names):
             row3("Comparator margin after a change to fine mode", "code 183, VMON one fine LSB below: vdac less vdiv "
                  "at each fine strobe through the fine window and three decisions, referred to VMON",
                  f["hold_fine"], "mV", netlist["modechange_hold"]),
+            row3("BO_N margin after a MODE write before `ready`", "CODE 172, VMON 2.415 V (60 mV below the fast "
+                 "threshold), MODE set to fast 20 or 40 µs after POR_N: from POR_N to 60 µs after the write, the "
+                 "lesser", {c: min(f["early_hold"][change][c] for change in EARLY) for c in CORNERS}, "mV",
+                 netlist["modeearly"], digits=4),
+            row3("Comparator margin after a MODE write before `ready`", "as above: vdac less vdiv at the strobe "
+                 "that raises `ready` and the next three, referred to VMON, the lesser",
+                 {c: min(f["early_margin"][change][c] for change in EARLY) for c in CORNERS}, "mV",
+                 netlist["modeearly"]),
         ]),
         "",
         "A BO_N margin of about VDD / 2 means that BO_N stayed at 0 V throughout. The fine-mode rows fail where "

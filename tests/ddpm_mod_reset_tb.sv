@@ -54,12 +54,13 @@ module ddpm_mod_reset_tb;
     repeat (count) @(posedge clk);
   endtask
 
-  // release, then run through the hold and past ready; ready must rise in time
-  task automatic run_after_release(int periods_after_hold);
+  // release, then run through the hold and past ready; ready must rise in time. A MODE change
+  // loaded at the wrap rehold_at clocks after release reruns the hold from there
+  task automatic run_after_release(int periods_after_hold, int rehold_at);
     int period;
     int limit;
     period = mode ? 32 : 256;
-    limit = HOLD_CLOCKS + (mode ? 2 : 7) * period;
+    limit = rehold_at + HOLD_CLOCKS + (mode ? 2 : 7) * period;
     por_n = 1'b1;
     clocks(limit);
     if (ready !== 1'b1)
@@ -80,12 +81,12 @@ module ddpm_mod_reset_tb;
       code = 8'd143;
       por_n = 1'b1;
       #(HALF / 2) clock_on = 1'b1;
-      run_after_release(2);
+      run_after_release(2, 0);
     end else begin
       clock_on = 1'b1;
       clocks(8);
       check_reset_values();
-      run_after_release(3);
+      run_after_release(3, 0);
     end
 
     // reset pulse in fine mode, mid-period
@@ -97,9 +98,11 @@ module ddpm_mod_reset_tb;
     #1 check_reset_values();
     clocks(5);
     check_reset_values();
+    // MODE written at release: the synchroniser took fine mode in reset, so fast mode loads at
+    // the first fine wrap after release, 256 clocks in
     mode = 1'b1;
     code = 8'd176;
-    run_after_release(4);
+    run_after_release(4, 256);
 
     // short reset pulse between clock edges in fast mode
     phase = "short reset in fast mode";
@@ -107,7 +110,7 @@ module ddpm_mod_reset_tb;
     #10 por_n = 1'b0;
     #2 check_reset_values();
     #3 por_n = 1'b1;
-    run_after_release(4);
+    run_after_release(4, 0);
 
     checking = 1'b0;
     $display("checks = %0d", checks);

@@ -260,8 +260,9 @@ module ddpm_mod_tb;
                      fast_mode ? "fast" : "fine", value, ones, length, expected));
   endtask
 
-  // startup: hold, fast and ready against the rising edge index k after release
-  task automatic startup(logic start_mode, int switch_k, logic switch_mode,
+  // startup: hold, fast and ready against the rising edge index k after release; a MODE change
+  // loaded at the wrap after rising edge rehold_k, before ready, reruns the 512-clock hold
+  task automatic startup(logic start_mode, int switch_k, logic switch_mode, int rehold_k,
                          int fast_fall_k, int fast_rise_k, int ready_k, int last_k);
     logic hold_bad;
     logic fast_bad;
@@ -283,8 +284,8 @@ module ddpm_mod_tb;
       #1;
       if (k == switch_k)
         mode = switch_mode;
-      if (!hold_bad && dut.hold !== (k < 513)) begin
-        fail($sformatf("hold is %b after rising edge %0d (expected 512 clocks)", dut.hold, k));
+      if (!hold_bad && dut.hold !== (k < 513 || (rehold_k >= 0 && k >= rehold_k && k < rehold_k + 512))) begin
+        fail($sformatf("hold is %b after rising edge %0d (expected 512 clocks, again from %0d)", dut.hold, k, rehold_k));
         hold_bad = 1'b1;
       end
       fast_expected = !(k >= fast_fall_k && (fast_rise_k < 0 || k < fast_rise_k));
@@ -569,14 +570,14 @@ module ddpm_mod_tb;
         covered[m][c] = 1'b0;
 
     // startup in fine mode: fast falls at the first strobe after the hold
-    startup(1'b0, -1, 1'b0, 513, -1, 1794, 1900);
+    startup(1'b0, -1, 1'b0, -1, 513, -1, 1794, 1900);
     // startup in fast mode
-    startup(1'b1, -1, 1'b1, 1 << 30, -1, 514, 700);
-    // mode change during the hold
-    startup(1'b0, 200, 1'b1, 1 << 30, -1, 514, 700);
-    startup(1'b1, 200, 1'b0, 737, -1, 2018, 2100);
-    // mode change to fast while fine settles
-    startup(1'b0, 1000, 1'b1, 513, 1025, 1026, 1100);
+    startup(1'b1, -1, 1'b1, -1, 1 << 30, -1, 514, 700);
+    // mode change during the hold: loaded at the next wrap (257 fine, 225 fast), which reruns the hold
+    startup(1'b0, 200, 1'b1, 257, 1 << 30, -1, 770, 900);
+    startup(1'b1, 200, 1'b0, 225, 737, -1, 2018, 2100);
+    // mode change to fast while fine settles: loaded at 1025, the hold reruns with the fast cutoff
+    startup(1'b0, 1000, 1'b1, 1025, 513, 1025, 1538, 1600);
 
     // mode change to fast before the first ready, dec = 0: 20 us after POR_N (in the hold) and
     // 40 us after it (in the fine wait)
@@ -682,7 +683,7 @@ module ddpm_mod_tb;
     if (stream !== 1'b0 || strobe !== 1'b0 || ready !== 1'b0 || fast !== 1'b1 || dut.count !== 8'd0)
       fail("reset is not asynchronous");
     wait_clocks(20);
-    startup(1'b1, -1, 1'b1, 1 << 30, -1, 514, 600);
+    startup(1'b1, -1, 1'b1, -1, 1 << 30, -1, 514, 600);
 
     // coverage of the checker
     for (int m = 0; m < 2; m++)

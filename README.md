@@ -85,7 +85,7 @@ The datasheet, doc/datasheet.md, is written by `make datasheet` from this run.
 | CODE[7:0] | in | threshold, clamped to 128..234; fine threshold CODE × 14.0625 mV, fast threshold k × 112.5 mV with k = (CODE + 4) >> 3; asynchronous to CLK |
 | BO_N | out | low while VMON is below the threshold, while POR_N is low, until the first settled decision after reset, and from a clock stop until the first settled decision after the clock returns |
 
-After POR_N rises, the filter is charged through its fast cutoff for 512 clocks. In fast mode `ready` rises at the end of the first strobe after that hold; in fine mode the fine cutoff takes over at that strobe and `ready` waits five more fine periods. MODE and CODE pass a synchroniser that samples them three and two clocks before each wrap and loads a value only when both samples agree, so a value that is stable three clocks before a wrap takes effect at that wrap, a later write at the next, and a write that lands on a clock edge never loads a mix of old and new bits. A MODE change takes effect at the end of a period and opens a settling window of 16 fast or 5 fine periods, during which BO_N can assert at any decision but cannot deassert. If CLK stops, held high or low, a clock-free clock-loss detector in the core asserts BO_N within about 0.3 µs of the last edge (core row clockloss_timeout, 150 to 600 ns at every corner). It holds two timers, one recharged while CLK is high and one while it is low, each bled by a current mirrored from the preamp's bias; when either runs down it sets a sticky flag, `lost`, which holds BO_N low through the latch's output gate and goes out to the modulator. The modulator catches `lost` on an asynchronous set, so a flag that clears within a clock of the restart is not missed, then drops `ready` and reruns the 512-clock hold and the ready sequence as after reset. The flag clears once `ready` is low and the clock runs, so BO_N is held low from the stop until the filter has settled again and a decision is taken. A strobe that sticks while the clock runs (a fault of the modulator's strobe output) is caught by the strobe watchdog in the latch. Each rising strobe edge refills a 0.56 pF MIM capacitor through a pulse of about 3 ns, a current of 6.5 to 16 nA mirrored from the preamp's bias resistor drains it, and an inverter on it gives `alive`, an input of the output gate (BO_N = dec · ready · POR_N · alive · not lost). Its timeout from the last strobe edge lies between 18 and 130 µs at every corner (project row watchdog_delay), so the 16 µs fine period never reaches it.
+After POR_N rises, the filter is charged through its fast cutoff for 512 clocks. In fast mode `ready` rises at the end of the first strobe after that hold; in fine mode the fine cutoff takes over at that strobe and `ready` waits five more fine periods. MODE and CODE pass a synchroniser that samples them three and two clocks before each wrap and loads a value only when both samples agree, so a value that is stable three clocks before a wrap takes effect at that wrap, a later write at the next, and a write that lands on a clock edge never loads a mix of old and new bits. A MODE change takes effect at the end of a period and opens a settling window of 16 fast or 5 fine periods, during which BO_N can assert at any decision but cannot deassert. A MODE change loaded before `ready` has risen (in the hold or the fine wait, after reset or a clock restart) finds the filter at the old mode's level, so the modulator reruns the 512-clock hold from the wrap that loads it and then the new mode's ready sequence: `ready` rises 32 µs after that wrap in fast mode and 112 µs after it in fine mode, that is within 48.2 µs of a MODE write to fast made in fine mode and within 114.2 µs of a write to fine made in fast mode. A MODE value held for three clocks before POR_N rises is taken at the first wrap and needs no second hold. If CLK stops, held high or low, a clock-free clock-loss detector in the core asserts BO_N within about 0.3 µs of the last edge (core row clockloss_timeout, 150 to 600 ns at every corner). It holds two timers, one recharged while CLK is high and one while it is low, each bled by a current mirrored from the preamp's bias; when either runs down it sets a sticky flag, `lost`, which holds BO_N low through the latch's output gate and goes out to the modulator. The modulator catches `lost` on an asynchronous set, so a flag that clears within a clock of the restart is not missed, then drops `ready` and reruns the 512-clock hold and the ready sequence as after reset. The flag clears once `ready` is low and the clock runs, so BO_N is held low from the stop until the filter has settled again and a decision is taken. A strobe that sticks while the clock runs (a fault of the modulator's strobe output) is caught by the strobe watchdog in the latch. Each rising strobe edge refills a 0.56 pF MIM capacitor through a pulse of about 3 ns, a current of 6.5 to 16 nA mirrored from the preamp's bias resistor drains it, and an inverter on it gives `alive`, an input of the output gate (BO_N = dec · ready · POR_N · alive · not lost). Its timeout from the last strobe edge lies between 18 and 130 µs at every corner (project row watchdog_delay), so the 16 µs fine period never reaches it.
 
 ## Use
 

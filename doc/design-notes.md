@@ -143,3 +143,6 @@ In the detector's first leaf deck the restarted clock's polarity was a parameter
 ## Layout: common-centroid loads, and equal drain areas on the pair
 The preamp's load resistors were drawn 1a 2a 1b 2b (ABAB), so a gradient along the row gave the two loads different values. They are now drawn 1a 2a 2b 1b (ABBA) between the end dummies. The core's configuration passes with them (LVS, DRC and core_decision), and the nominal offset at tt and 0.6 V reads −0.50 mV against −0.25 mV before (`signoff sim signoff/huastep.toml offset --samples 0 --at vcm=0.6`, in steps of the bench's 0.5 mV ramp). The pair's drain areas were also made equal, with its fingers A A B B B B A A and the tail on both end strips, so that each output has two inner drain strips; before, outn had both end strips and 1.45 µm² more junction than outp. That layout passed LVS and DRC, but the nominal offset moved to −1.25 mV at tt and the core_decision row failed at every corner (the comparator decided 1 where vdiv sat below vdac). The extra junction on outn had been balancing another asymmetry at the preamp outputs: outn also couples 1.37 fF to bias and 1.51 fF to VDD, outp none and 0.55 fF. The pair keeps its A B B A A B B A fingers; the equal drain areas come with the divider's layout, where the preamp outputs' wiring is redrawn.
 
+
+## Modulator: a MODE change before ready released BO_N
+In the ready sequence, while the modulator was not yet armed, a strobe in fast mode raised `ready` at once, and the settling window that a MODE change opens was read only once armed. A change to fast loaded at a wrap in the 512-clock hold or in the fine wait of five periods therefore raised `ready` at the first fast strobe, while the filter still held the fine level that the hold had charged it to, up to four fine LSBs below the fast level. The modulator testbench's startup cases with a change in the hold and in the fine wait expected `ready` at clocks 514 and 1026 with `dec` held at 1, so they encoded the early `ready`, and the mode-change benches changed MODE only after `ready`. The modeearly bench (fine mode, CODE 172, VMON 2.415 V, 60 mV below the fast threshold of k = 22, MODE set to fast 20 or 40 µs after POR_N) showed it: BO_N rose to 1.81 V, the comparator margin at the first decision shown was −8.14 mV (change at 20 µs) and −6.54 mV (at 40 µs), and `ready` came 12.1 and 8.1 µs after the write (`signoff sim` of modeearly at tt on commit 65cc669). A MODE change loaded before `ready` now reruns the hold from the wrap that loads it, and the ready sequence of the new mode after it, as after reset: the filter is charged through the fast cutoff with the new mode's stream for 512 clocks, as at power-up. The testbench's expectations moved with it (`ready` at clocks 770 and 1538; the fast-to-fine change in the hold keeps 2018), and so did the reset test's for a MODE written at the release of POR_N, which the synchroniser loads at the first fine wrap after it.

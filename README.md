@@ -18,7 +18,7 @@ The driver, filter, preamp, latch and clock-loss detector, with a 3.4 pF MIM hol
 
 ## Results
 
-Every figure below comes from one sign-off run: `.ci/run` on a clean clone of commit f9ac172 beside the locked specification (2026-12-24, 8 cores), which runs `signoff run` on signoff/core.toml and signoff/huastep.toml. The core (driver, filter, preamp, latch with its strobe watchdog, clock-loss detector, and the vdiv hold capacitor) is simulated as its Magic extraction of layout/core.tcl, with wiring capacitance; the divider, which is not drawn, is its schematic. signoff labels a row whose netlist holds the divider "schematic" and one on the core alone "configured"; in both the core is extracted. The netlist column below says what was simulated: extracted (the extracted core, with the divider as schematic where the whole monitor runs), model (the real-number model on parameters that its bench measured on the extracted core at the same corner) or logic. The core's configuration gave SIGNOFF PASS: DRC clean in Magic's full rules and the kit's KLayout deck, LVS match of 171 devices and 14 ports, 1369 fF of extracted wiring, its decision and clock-loss rows, and two planted faults caught by LVS. The monitor's configuration gave SIGNOFF PASS: all 33 judged rows met (the two stretch rows met as well), its three planted faults caught, and the pending list empty. The corners are tt (1.8 V, 27 °C), ss_cold (ss, 1.62 V, −40 °C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 85 °C, resistors and capacitors low).
+Every figure below comes from one sign-off run: `.ci/run` on a clean clone of commit b0bea2e beside the locked specification (2026-12-25, 8 cores), which runs `signoff run` on signoff/core.toml and signoff/huastep.toml. The core (driver, filter, preamp, latch with its strobe watchdog, clock-loss detector, and the vdiv hold capacitor) is simulated as its Magic extraction of layout/core.tcl, with wiring capacitance; the divider, which is not drawn, is its schematic. signoff labels a row whose netlist holds the divider "schematic" and one on the core alone "configured"; in both the core is extracted. The netlist column below says what was simulated: extracted (the extracted core, with the divider as schematic where the whole monitor runs), model (the real-number model on parameters that its bench measured on the extracted core at the same corner) or logic. The core's configuration gave SIGNOFF PASS: DRC clean in Magic's full rules and the kit's KLayout deck, LVS match of 171 devices and 14 ports, 1369 fF of extracted wiring, its decision and clock-loss rows, and two planted faults caught by LVS. The monitor's configuration gave SIGNOFF PASS: all 35 judged rows met (the two stretch rows met as well), its three planted faults caught, and the pending list empty. The corners are tt (1.8 V, 27 °C), ss_cold (ss, 1.62 V, −40 °C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 85 °C, resistors and capacitors low).
 
 | row | limit | tt | ss_cold | ff_hot | netlist | status |
 |---|---|---|---|---|---|---|
@@ -28,15 +28,15 @@ Every figure below comes from one sign-off run: `.ci/run` on a clean clone of co
 | powerup_hold, margin of BO_N below VDD/2 | ≥ 0 mV | 450.4 mV | 450.1 mV | 450.0 mV | extracted | met |
 | offset σ, 50 samples at 0.6 and 1.1 V | ≤ 5 mV (stretch 3) | 2.46, 2.45 mV | | | extracted | met, stretch met |
 | tail_saturation at 0.6 V input | ≥ 0 mV | 82.3 mV | 38.4 mV | 117.7 mV | extracted | met |
-| power_fine, code 128 | ≤ 80 µW | 60.2 µW | | | extracted, logic routed | met |
+| power_fine, code 128 | ≤ 80 µW | 59.1 µW | | | extracted, logic routed | met |
 | inl_fine, endpoint fit over codes 128..234 | ≤ 1 LSB (stretch 0.5) | 0.026 LSB | 0.020 LSB | 0.037 LSB | model | met, stretch met |
 | settle_fine, code step 128 → 234, from the 24th fine period | ≤ 2.3 mV | 0.002 mV | 0.015 mV | 0.000 mV | model | met |
 | model_agree, model less transistor trip at codes 16 and 29 | ≤ 10 mV | 0.59 mV | 1.09 mV | 0.60 mV | model and extracted | met |
 | logic_bench, failed checks of the modulator testbench | 0 | 0 | | | logic (Verilator) | met |
 | reset_failures, unknown modulator outputs from reset on | 0 | 0 | | | logic (Icarus) | met |
 | flow_violations, routed modulator's DRC, antenna and unrouted nets | 0 | 0 | | | routed logic | met |
-| flow_setup_slack, slow corner, 5 % derate | ≥ 0 ns | 18.95 ns | | | routed logic | met |
-| flow_hold_slack, fast corner, 5 % derate | ≥ 0 ns | 0.136 ns | | | routed logic | met |
+| flow_setup_slack, slow corner, 5 % derate | ≥ 0 ns | 18.94 ns | | | routed logic | met |
+| flow_hold_slack, fast corner, 5 % derate | ≥ 0 ns | 0.155 ns | | | routed logic | met |
 | project: core_decision, 2.5 mV steps at the core's input, strobe to dec, at 0.6 and 1.1 V | ≤ 10 ns | 2.71 to 6.36 ns over the three corners, worst at ss_cold | | | extracted (core alone) | met |
 | project: clockloss_timeout, clock stopped low and high | 150 to 600 ns | 283, 291 ns | 433, 441 ns | 221, 228 ns | extracted (core alone) | met |
 | project: trip_fine_typical, CODE 176, 31.25 µV/µs second pass | ±14.56 mV | +3.27 mV | | | extracted | met |
@@ -46,6 +46,8 @@ Every figure below comes from one sign-off run: `.ci/run` on a clean clone of co
 | project: modechange_hold_fine, fast → fine at code 183, VMON 1 LSB below, comparator margin at VMON | ≥ 0 mV | 13.7 mV | 15.3 mV | 12.1 mV | extracted | met |
 | project: modechange_to_fast, code 176 | ≤ 4 µs | 1.035 µs | 1.037 µs | 1.034 µs | extracted | met |
 | project: modechange_to_fine, code 176 | ≤ 16.5 µs | 15.03 µs | 15.04 µs | 15.03 µs | extracted | met |
+| project: modechange_early_hold, code 172, VMON 60 mV below the fast threshold, MODE set to fast 20 and 40 µs after POR_N, BO_N below VDD/2 from POR_N to 60 µs after the write | ≥ 0 mV | 872.5, 872.5 mV | 784.6, 784.6 mV | 960.5, 960.5 mV | extracted | met |
+| project: modechange_early_margin, as above, comparator margin at VMON from `ready` through three more decisions | ≥ 0 mV | 54.1, 54.0 mV | 56.0, 55.9 mV | 52.9, 52.9 mV | extracted | met |
 | project: powerup_fine_hold, code 143, three reset phases, comparator margin at VMON from `ready` | ≥ 0 mV | 22.3 to 22.9 mV | 23.8 mV | 22.0 to 23.1 mV | extracted | met |
 | project: watchdog_delay, strobe held low and high, clock running | 18 to 130 µs | 61.3, 62.3 µs | 107.8, 108.8 µs | 37.0, 38.0 µs | extracted | met |
 | project: restart_hold, fast, clock stopped 10 and 150 µs with VMON below, comparator margin at VMON | ≥ 0 mV | 22.3, 23.0 mV | 24.1, 24.3 mV | 20.8, 21.3 mV | extracted | met |
@@ -58,7 +60,7 @@ Every figure below comes from one sign-off run: `.ci/run` on a clean clone of co
 | project: filter_dc_error at codes 16, 22, 29, 234 (at VMON) | ±14 mV | −6.8 to +1.7 mV | −5.2 to +1.2 mV | −9.1 to +1.9 mV | extracted | met |
 | project: driver_edge_skew | ±100 ps | −17.4 ps | −48.7 ps | +4.2 ps | extracted (core alone) | met |
 
-The power splits into 50.1 µW from VDD (analog 15.8, logic 34.2), 8.98 µW from VMON through the divider and 1.14 µW from the reference. The logic is the modulator's routed netlist from the kit's OpenROAD flow, with its clock tree and each net's extracted wire capacitance (design review R11), simulated with ngspice's device bypass, which read the same power to 0.06 % in 72 % of the time (design notes, CI time). It is simulated over one fine period of the power-on hold, when it counts and sends the fine stream as after `ready` and the hold counter runs as well, so it bounds the logic's power after `ready`. The analog part from VDD grew from 13.8 µW in the previous run with the clock-loss detector and the driver's VREF-domain inverter.
+The power splits into 49.0 µW from VDD (analog 15.8, logic 33.2), 8.98 µW from VMON through the divider and 1.14 µW from the reference. The logic is the modulator's routed netlist from the kit's OpenROAD flow, with its clock tree and each net's extracted wire capacitance (design review R11), simulated with ngspice's device bypass, which read the same power to 0.06 % in 72 % of the time (design notes, CI time). It is simulated over one fine period of the power-on hold, when it counts and sends the fine stream as after `ready` and the hold counter runs as well, so it bounds the logic's power after `ready`. The analog part from VDD was 13.8 µW before the clock-loss detector and the driver's VREF-domain inverter. The logic read 34.2 µW in the run of commit f9ac172, with the modulator as it was before it reran the hold for a MODE change loaded before `ready`.
 
 The trip benches resolve the trip point to 0.5 mV at VMON: a first pass at 2 mV/µs (4 mV a fast decision) finds the first fall, and a second pass turns VMON back up past it and falls at 0.25 mV/µs (31.25 µV/µs in fine mode); the figure is the middle of the second pass's last high and first low decision. The trip spread with mismatch sits beside the offset: the offset's σ of 2.46 mV at the comparator input is 7.4 mV at VMON, and the ten trip samples at code 22 spread with σ 6.4 mV about a mean of −1.5 mV, the worst at −13.1 mV. The offset samples have a mean of −1.26 mV at 0.6 V and −1.14 mV at 1.1 V, and lie between −7.25 and +3.75 mV. The mean moved from −0.46 mV in the previous run; the clock-loss detector's devices again changed the order in which the fixed seeds reach the latch's devices, and the nominal offset at tt moved from −0.25 to −0.50 mV with the ABBA loads (design notes). powerup_hold sits at VDD/2 because BO_N stays at 0 V throughout; powerup_input_margin shows the comparator's own margin, about 94 mV at VMON, at every strobe from `ready` to 120 µs. The first fine decision after the power-on hold, five fine periods before `ready` and so not shown on BO_N, has a margin of −9.8 mV at tt, −2.3 mV at ss_cold and −19.3 mV at ff_hot (first_margin_mv of powerup_fine; the fast cutoff leaves the slow bits unaveraged, and the transmission gate's opening takes 3.9 mV from vdac, design review B6).
 
@@ -68,7 +70,7 @@ The planted faults, each a patch applied to a copy: divider_tap_low (the divider
 
 Crossings of the specification's ranges beyond the three corners (`make crossings`, outside CI) are recorded in doc/crossings.md, which the script writes. Its last run, on the drawn core of commit 3dc5f5c (with the clock-loss detector, the fourth driver and the ABBA loads, as in the sign-off run), meets all 72 row results at the nine crossings: τ_fast 1.83 to 3.46 µs, edge skew −51.6 to +6.7 ps, flag_delay at most 2.953 µs, clockloss_timeout 258 to 371 ns.
 
-Run times in that run: `.ci/run` took 86.5 minutes of wall time and 554 minutes of CPU on 8 cores; the monitor's spec check took 67.1 minutes and its planted faults 16.3 (flag_delay's step bench at three corners, then inl_fine's model bench at three corners; two runs of one bench from another checkout shared the machine for 3.5 of those minutes). The spec check is bound by CPU: its runs add up to about 494 minutes with eight at once, the largest trip (19 runs, 79 minutes), restart (14 runs, 74), powerup_fine (9 runs, 61), offset (100 samples, 57), strobestuck (6 runs, 42), power (25), model (24), step (3 runs, 24), filter_dc (12 runs, 23) and modechange (6 runs, 22); these are each run's wall time with eight at once, so near its CPU time. The power bench ran 25.2 minutes from 15 minutes in, and was not the last to finish. CI aims at 30 minutes and misses it: the benches that now find each row's worst case (the trip's second pass, the step's 20 leads, the clock restarts at every corner, the stuck strobe, the codewrite's three edges) more than doubled the spec check's CPU. The flow takes about 3 minutes in `make build`.
+Run times in that run: `.ci/run` took 100.9 minutes of wall time and 648.6 minutes of CPU on 8 cores; the monitor's spec check took 78.8 minutes and its planted faults 18.0 (flag_delay's step bench at three corners, then inl_fine's model bench at three corners, then the reset test). The spec check is bound by CPU: its runs add up to about 589 minutes with eight at once, the largest restart (14 runs, 96 minutes), trip (19 runs, 89), powerup_fine (9 runs, 66), offset (100 samples, 63), strobestuck (6 runs, 47), model (30), power (28), modechange (6 runs, 26), filter_dc (12 runs, 25), step (3 runs, 24) and modeearly (6 runs, 22); these are each run's wall time with eight at once, taken from its folder's file times, so near its CPU time. modeearly is new in this run; the other analog benches, with the same decks as in the run of commit f9ac172, took as long or up to 30 % longer here (step 24 against 24 minutes, trip 89 against 79, restart 96 against 74), and the cause was not looked into. The power bench ran 27.6 minutes from 16 minutes in, and was not the last to finish. CI aims at 30 minutes and misses it: the benches that find each row's worst case (the trip's second pass, the step's 20 leads, the clock restarts at every corner, the stuck strobe, the codewrite's three edges, the early mode changes) more than doubled the spec check's CPU. The flow takes about 3 minutes in `make build`.
 
 The datasheet, doc/datasheet.md, is written by `make datasheet` from this run.
 

@@ -21,7 +21,7 @@ The driver, filter, preamplifier and latch, with a 3.4 pF MIM hold capacitor on 
 
 ## Source of the figures
 
-Every figure below comes from the sign-off run of commit f9ac172, 2026-12-24 20:57 UTC, clean tree (verdict PASS), unless its table or caption names another run. The date is the end of the run. The commit and the state of the tree were recorded beside the run as it started. The netlist column says what was simulated. "Extracted core" is the Magic extraction of the core's layout with its wiring capacitance, "divider schematic" the divider as drawn in SPICE, "leaf schematic" a block's own schematic, and "model" the real-number model with its parameters taken from block runs at the same corner. The typical value is the tt corner (tt, 1.8 V, 27 °C). Minimum and maximum are taken over tt, ss_cold (ss, 1.62 V, −40 °C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 85 °C, resistors and capacitors low), with VREF an ideal 1.2 V source behind 1 kΩ at every corner.
+Every figure below comes from the sign-off run of commit b0bea2e, 2026-12-25 15:13 UTC, clean tree (verdict PASS), unless its table or caption names another run. The date is the end of the run. The commit and the state of the tree were recorded beside the run as it started. The netlist column says what was simulated. "Extracted core" is the Magic extraction of the core's layout with its wiring capacitance, "divider schematic" the divider as drawn in SPICE, "leaf schematic" a block's own schematic, and "model" the real-number model with its parameters taken from block runs at the same corner. The typical value is the tt corner (tt, 1.8 V, 27 °C). Minimum and maximum are taken over tt, ss_cold (ss, 1.62 V, −40 °C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 85 °C, resistors and capacitors low), with VREF an ideal 1.2 V source behind 1 kΩ at every corner.
 
 ## Pins
 
@@ -62,10 +62,13 @@ While POR_N is low the modulator's counter is cleared and the stream is held at 
 
 MODE and CODE are asynchronous to CLK. Each passes a three-stage synchroniser that is clocked only in the last four clocks of a period and in reset, and a new value is loaded at the wrap of the counter only when the samples taken three and two clocks before it agree. A value that is stable three clocks before a wrap takes effect at that wrap and a later write at the next, and a write that lands on a clock edge never loads a mix of old and new bits. A MODE change takes effect at the end of a period and opens a settling window of 16 fast or 5 fine periods, during which BO_N can assert at any decision but cannot deassert.
 
+A MODE change that is loaded before `ready` has risen, in the hold or in the fine wait after reset or a clock restart, finds the filter at the old mode's level. The modulator then reruns the 512-clock hold from the wrap that loads it, and the new mode's ready sequence after it: `ready` rises 32 µs after that wrap in fast mode and 112 µs after it in fine mode, and BO_N stays low until then. A write loads at the first wrap at which it has been stable for three clocks, so `ready` follows a MODE write to fast mode made in fine mode within 48.2 µs (one fine period, two clocks, the hold and a strobe), and a write to fine mode made in fast mode within 114.2 µs. A MODE value held for three clocks before POR_N rises is taken at the first wrap and needs no second hold.
+
 | Parameter | Conditions | Min | Typ | Max | Unit | Netlist |
 |---|---|---|---|---|---|---|
 | POR_N rise to `ready`, fast mode | code 22 | 32.2 | 32.2 | 32.2 | µs | extracted core, divider schematic |
 | POR_N rise to `ready`, fine mode | code 143, worst of three reset phases | 112 | 112 | 112 | µs | extracted core, divider schematic |
+| MODE write before `ready` to `ready`, fine to fast mode | CODE 172, MODE set to fast 20 µs after POR_N (in the hold) or 40 µs after it (in the fine wait): from the write, the longer of the two | 44.1 | 44.1 | 44.1 | µs | extracted core, divider schematic |
 | Flag delay, fast mode | code 22, VMON steps from 100 mV above to 100 mV below the threshold; worst of 20 steps 0.05 to 1.95 µs before a strobe, 0.1 µs apart | 2.55 | 2.75 | 2.86 | µs | extracted core, divider schematic |
 | Flag delay after a change to fast mode | CODE 176, VMON steps 1 µs after the wrap that starts fast mode | 1.03 | 1.03 | 1.04 | µs | extracted core, divider schematic |
 | Flag delay after a change to fine mode | CODE 176, as above; BO_N asserts at the first fine decision | 15 | 15 | 15 | µs | extracted core, divider schematic |
@@ -100,10 +103,10 @@ A strobe that sticks while the clock runs is caught by a second, slower watchdog
 | vdiv excursion at the strobe edges | fast mode, code 22, VMON on the threshold | 0.36 | 0.506 | 0.696 | mV | extracted core, divider schematic |
 | Preamplifier input noise, estimate | common mode 0.6 V, tt, rms from 10 kHz to 10 GHz; density 26.3 nV/√Hz at 1 MHz, 31.1 nV/√Hz at 10 kHz |  | 0.3 |  | mV | leaf schematics (latch, preamp), .noise |
 | Preamplifier input noise, estimate | common mode 1.1 V, tt, rms from 10 kHz to 10 GHz; density 24.8 nV/√Hz at 1 MHz, 30.1 nV/√Hz at 10 kHz |  | 0.284 |  | mV | leaf schematics (latch, preamp), .noise |
-| Supply power from VDD | fine mode, code 128, VMON 3.3 V, tt |  | 50.1 |  | µW | extracted core, divider schematic, modulator as its routed netlist |
+| Supply power from VDD | fine mode, code 128, VMON 3.3 V, tt |  | 49 |  | µW | extracted core, divider schematic, modulator as its routed netlist |
 | Supply power from VMON | as above |  | 8.98 |  | µW | extracted core, divider schematic, modulator as its routed netlist |
 | Supply power from VREF | as above |  | 1.14 |  | µW | extracted core, divider schematic, modulator as its routed netlist |
-| Total power | as above; analog 25.9 µW, logic 34.2 µW |  | 60.2 |  | µW | extracted core, divider schematic, modulator as its routed netlist |
+| Total power | as above; analog 25.9 µW, logic 33.2 µW |  | 59.1 |  | µW | extracted core, divider schematic, modulator as its routed netlist |
 
 Each trip point is found in two passes. VMON falls at 2 mV/µs (0.25 mV/µs in fine mode) to the first fall of BO_N, which brackets the trip within one decision's 4 mV. VMON then rises 3 mV (1 mV in fine mode) above that bracket and falls again at 0.25 mV/µs (31.25 µV/µs), 0.5 mV a decision, and the trip point is the middle of the second pass's last high and first low decision. The logic's power is that of the modulator's routed netlist from the kit's OpenROAD flow, with its clock tree and each net's extracted wire capacitance, over a fine period of the power-on hold.
 
@@ -117,34 +120,36 @@ BO_N is the output of an AND gate on VDD of the latch's decision, `ready` (gated
 | Comparator margin after `ready` | vdac less vdiv at each strobe to 120 µs, referred to VMON | 92.6 | 93.9 | 95.6 | mV | extracted core, divider schematic |
 | Comparator margin, fine mode | code 143, VMON 1.5 LSB below: vdac less vdiv at each fine strobe from the end of the hold to three decisions after `ready`, referred to VMON; worst of three reset phases | 22 | 22.3 | 23.8 | mV | extracted core, divider schematic |
 | Comparator margin after a change to fine mode | code 183, VMON one fine LSB below: vdac less vdiv at each fine strobe through the fine window and three decisions, referred to VMON | 12.1 | 13.7 | 15.3 | mV | extracted core, divider schematic |
+| BO_N margin after a MODE write before `ready` | CODE 172, VMON 2.415 V (60 mV below the fast threshold), MODE set to fast 20 or 40 µs after POR_N: from POR_N to 60 µs after the write, the lesser | 784.6 | 872.5 | 960.5 | mV | extracted core, divider schematic |
+| Comparator margin after a MODE write before `ready` | as above: vdac less vdiv at the strobe that raises `ready` and the next three, referred to VMON, the lesser | 52.9 | 54 | 55.9 | mV | extracted core, divider schematic |
 
 A BO_N margin of about VDD / 2 means that BO_N stayed at 0 V throughout. The fine-mode rows fail where BO_N crosses VDD / 2 at any time in their interval.
 
 ![power-up](powerup.png)
 
-Power-up at tt (sign-off run of commit f9ac172, 2026-12-24 20:57 UTC, clean tree): VDD, POR_N, `ready` and BO_N above, and the comparator's inputs below. vdac charges from 0 V through the fast cutoff during the hold and settles above vdiv, so the first decision after `ready` keeps BO_N low.
+Power-up at tt (sign-off run of commit b0bea2e, 2026-12-25 15:13 UTC, clean tree): VDD, POR_N, `ready` and BO_N above, and the comparator's inputs below. vdac charges from 0 V through the fast cutoff during the hold and settles above vdiv, so the first decision after `ready` keeps BO_N low.
 
 ## Curves
 
 ![fast trip error](trip_error.png)
 
-Fast-mode trip point error at codes 16, 22 and 29 at the three corners, with the ten mismatch samples at code 22 (extracted core, divider schematic; sign-off run of commit f9ac172, 2026-12-24 20:57 UTC, clean tree).
+Fast-mode trip point error at codes 16, 22 and 29 at the three corners, with the ten mismatch samples at code 22 (extracted core, divider schematic; sign-off run of commit b0bea2e, 2026-12-25 15:13 UTC, clean tree).
 
 ![step response](step.png)
 
-VMON steps from 100 mV above to 100 mV below the code-22 fast threshold at tt (sign-off run of commit f9ac172, 2026-12-24 20:57 UTC, clean tree). The bench steps it 20 times, 0.05 to 1.95 µs before a strobe, and the plot shows the step with the longest delay, 0.751 µs before a strobe, where BO_N falls 2.75 µs later, and the step 0.851 µs before a strobe, where it falls after 0.854 µs. vdiv follows VMON / 3 with the time constant of the divider's 267 kΩ and the 3.4 pF hold capacitor (0.9 µs), so a step that comes less than about that before a strobe is decided at the next one. vdac carries the DDPM ripple, and the strobe samples it where the ripple crosses its mean.
+VMON steps from 100 mV above to 100 mV below the code-22 fast threshold at tt (sign-off run of commit b0bea2e, 2026-12-25 15:13 UTC, clean tree). The bench steps it 20 times, 0.05 to 1.95 µs before a strobe, and the plot shows the step with the longest delay, 0.751 µs before a strobe, where BO_N falls 2.75 µs later, and the step 0.851 µs before a strobe, where it falls after 0.854 µs. vdiv follows VMON / 3 with the time constant of the divider's 267 kΩ and the 3.4 pF hold capacitor (0.9 µs), so a step that comes less than about that before a strobe is decided at the next one. vdac carries the DDPM ripple, and the strobe samples it where the ripple crosses its mean.
 
 ![offset histogram](offset_histogram.png)
 
-Input-referred comparator offset of the 50 fixed-seed samples at each common mode, at tt (extracted core; sign-off run of commit f9ac172, 2026-12-24 20:57 UTC, clean tree).
+Input-referred comparator offset of the 50 fixed-seed samples at each common mode, at tt (extracted core; sign-off run of commit b0bea2e, 2026-12-25 15:13 UTC, clean tree).
 
 ![fine INL](inl_fine.png)
 
-Fine-mode INL against CODE at the worst corner, ff_hot, after an endpoint fit (model; sign-off run of commit f9ac172, 2026-12-24 20:57 UTC, clean tree).
+Fine-mode INL against CODE at the worst corner, ff_hot, after an endpoint fit (model; sign-off run of commit b0bea2e, 2026-12-25 15:13 UTC, clean tree).
 
 ## Model parameters
 
-The real-number model takes these parameters from block runs at each corner (sign-off run of commit f9ac172, 2026-12-24 20:57 UTC, clean tree).
+The real-number model takes these parameters from block runs at each corner (sign-off run of commit b0bea2e, 2026-12-25 15:13 UTC, clean tree).
 
 | Parameter | Unit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
@@ -200,5 +205,5 @@ The core is one Magic cell drawn on the kit's device generators: the DAC region 
 
 - A clock that stops for less than the clock-loss timeout (a few clock periods) is not detected; the filter drifts with the fast or fine time constant for that time.
 - The kit's res_high_po model has no voltage coefficient, so the nonlinearity of the divider's and the filter's resistors is not simulated, and the INL above does not include it.
-- ngspice has no periodic noise analysis and its devices are silent in transient, so no figure above includes noise. The preamplifier's input noise is an estimate from a small-signal .noise analysis of its schematic at its operating point with the latch in precharge as its load (make datasheet's .noise run, commit f9ac172, 2026-12-24 20:57 UTC, clean tree): the output noise integrated from 10 kHz to 10 GHz, divided by the low-frequency gain (8.78 at 0.6 V). It leaves out the latch's own noise and the sampled noise of the hold capacitor on vdiv and of the filter capacitor.
+- ngspice has no periodic noise analysis and its devices are silent in transient, so no figure above includes noise. The preamplifier's input noise is an estimate from a small-signal .noise analysis of its schematic at its operating point with the latch in precharge as its load (make datasheet's .noise run, commit b0bea2e, 2026-12-25 15:13 UTC, clean tree): the output noise integrated from 10 kHz to 10 GHz, divided by the low-frequency gain (8.78 at 0.6 V). It leaves out the latch's own noise and the sampled noise of the hold capacitor on vdiv and of the filter capacitor.
 - The logic's power is simulated over a fine period of the power-on hold, when the modulator counts and sends the fine stream as after `ready` and its hold counter also runs, so it bounds the power after `ready` from above.

@@ -113,6 +113,8 @@ The routed logic's run was then profiled over its first 2 µs (the deck cut shor
 
 The `.ci/run` on a clean clone of commit f9ac172, with this issue's benches that find each row's worst case, took 86.5 minutes of wall time and 554 minutes of CPU. The monitor's spec check took 67.1 minutes and is bound by CPU, not by the power bench: its runs add up to about 494 minutes, most of it in the trip bench's second passes (19 runs, 79 minutes), the clock restarts at every corner (14 runs, 74), the fine power-up at three reset phases (9 runs, 61), the offset samples (100, 57) and the stuck strobe (6 runs, 42). The power bench started 15 minutes in and ran 25.2. CI misses its 30-minute aim by more than the power bench could give back.
 
+The `.ci/run` on a clean clone of commit b0bea2e, which adds the modeearly bench (6 runs, 22 minutes), took 100.9 minutes of wall time and 648.6 minutes of CPU; the spec check took 78.8 minutes and its runs add up to about 589.
+
 ## Step bench: two phases missed the worst delay
 The step bench stepped VMON 0.1 µs after and 0.1 µs before a strobe and printed 2.104 µs at tt and 2.106 µs at ss_cold. vdiv follows VMON through the divider's 267 kΩ and the 3.4 pF hold capacitor (τ 0.8 to 1.2 µs over the corners), so a step that comes just too late for vdiv to cross the threshold before a strobe is decided a whole fast period later, and that lead gives the longest delay. The bench now steps VMON 20 times in one run, 0.05 to 1.95 µs before a strobe in steps of 0.1 µs, one step every five fast periods so vdiv settles for at least five time constants at ss_cold before the next, and prints the longest delay with its lead. It gives 2.654 µs at a lead of 0.65 µs at tt and 2.856 µs at 0.85 µs at ss_cold (`signoff sim` of the step bench on commit 6c5eb63); the delay at a lead up to 0.1 µs longer can be that much higher. The run takes 172 s at tt and 178 s at ss_cold, against 43 s before.
 
@@ -145,4 +147,4 @@ The preamp's load resistors were drawn 1a 2a 1b 2b (ABAB), so a gradient along t
 
 
 ## Modulator: a MODE change before ready released BO_N
-In the ready sequence, while the modulator was not yet armed, a strobe in fast mode raised `ready` at once, and the settling window that a MODE change opens was read only once armed. A change to fast loaded at a wrap in the 512-clock hold or in the fine wait of five periods therefore raised `ready` at the first fast strobe, while the filter still held the fine level that the hold had charged it to, up to four fine LSBs below the fast level. The modulator testbench's startup cases with a change in the hold and in the fine wait expected `ready` at clocks 514 and 1026 with `dec` held at 1, so they encoded the early `ready`, and the mode-change benches changed MODE only after `ready`. The modeearly bench (fine mode, CODE 172, VMON 2.415 V, 60 mV below the fast threshold of k = 22, MODE set to fast 20 or 40 µs after POR_N) showed it: BO_N rose to 1.81 V, the comparator margin at the first decision shown was −8.14 mV (change at 20 µs) and −6.54 mV (at 40 µs), and `ready` came 12.1 and 8.1 µs after the write (`signoff sim` of modeearly at tt on commit 65cc669). A MODE change loaded before `ready` now reruns the hold from the wrap that loads it, and the ready sequence of the new mode after it, as after reset: the filter is charged through the fast cutoff with the new mode's stream for 512 clocks, as at power-up. The testbench's expectations moved with it (`ready` at clocks 770 and 1538; the fast-to-fine change in the hold keeps 2018), and so did the reset test's for a MODE written at the release of POR_N, which the synchroniser loads at the first fine wrap after it.
+In the ready sequence, while the modulator was not yet armed, a strobe in fast mode raised `ready` at once, and the settling window that a MODE change opens was read only once armed. A change to fast loaded at a wrap in the 512-clock hold or in the fine wait of five periods therefore raised `ready` at the first fast strobe, while the filter still held the fine level that the hold had charged it to, up to four fine LSBs below the fast level. The modulator testbench's startup cases with a change in the hold and in the fine wait expected `ready` at clocks 514 and 1026 with `dec` held at 1, so they encoded the early `ready`, and the mode-change benches changed MODE only after `ready`. The modeearly bench (fine mode, CODE 172, VMON 2.415 V, 60 mV below the fast threshold of k = 22, MODE set to fast 20 or 40 µs after POR_N) showed it: BO_N rose to 1.81 V, the comparator margin at the first decision shown was −8.14 mV (change at 20 µs) and −6.54 mV (at 40 µs), and `ready` came 12.1 and 8.1 µs after the write (`signoff sim` of modeearly at tt on commit 65cc669). A MODE change loaded before `ready` now reruns the hold from the wrap that loads it, and the ready sequence of the new mode after it, as after reset: the filter is charged through the fast cutoff with the new mode's stream for 512 clocks, as at power-up. The testbench's expectations moved with it (`ready` at clocks 770 and 1538; the fast-to-fine change in the hold keeps 2018), and so did the reset test's for a MODE written at the release of POR_N, which the synchroniser loads at the first fine wrap after it. In the sign-off run of commit b0bea2e, BO_N stayed below VDD / 2 with 784.6 to 960.5 mV to spare over the three corners and both cases, the comparator margin from `ready` was 52.9 to 56.0 mV, and `ready` came 44.1 µs (change at 20 µs) and 40.1 µs (at 40 µs) after the write at every corner.

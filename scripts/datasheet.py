@@ -112,15 +112,6 @@ def run_folder(run, bench, folder):
     return path
 
 
-def setting_folder(root, corner, key, value):
-    """The one run folder of a corner at a setting, named with the value as written (20) or as a float (20.0)."""
-    names = [f"{corner}_{key}_{value}", f"{corner}_{key}_{float(value)}"]
-    found = [Path(root) / name for name in dict.fromkeys(names) if (Path(root) / name).is_dir()]
-    if len(found) != 1:
-        raise ValueError(f"{len(found)} run folders {' or '.join(dict.fromkeys(names))} in {root}")
-    return found[0]
-
-
 def read_text(path):
     path = Path(path)
     if not path.is_file():
@@ -565,7 +556,7 @@ def gather(run, substitutes, waves, noise):
             raise ValueError(f"{path}: {error}") from None
     # an early MODE write to ready, as the modeearly deck prints it
     def early_ready(corner, change):
-        path = setting_folder(bench_root("modeearly"), corner, "tchange", change)
+        path = run_folder(run, "modeearly", f"{corner}_tchange_{change}")
         try:
             return log_figure(read_text(path / "run.log"), "ready_us")
         except ValueError as error:
@@ -582,12 +573,10 @@ def gather(run, substitutes, waves, noise):
         "tau_fast": ("filter_tau", "tt"), "kick": ("kick", "tt"), "modechange": ("modechange", "tt_tofast_1"),
         "watchdog": ("strobestuck", "tt_stuck_0"), "restart": ("restart", "tt_fastmode_1_stopcase_0"),
         "modechange_hold": ("modechange_hold", "tt"), "powerup_fine": ("powerup_fine", "tt_phase_0"),
-        "power": ("power", "tt"),
+        "power": ("power", "tt"), "modeearly": ("modeearly", f"tt_tchange_{EARLY[0]}"),
     }
     figures["netlist"] = {name: "test input" if bench in substitutes else netlist_of(run_folder(run, bench, folder))
                           for name, (bench, folder) in where.items()}
-    figures["netlist"]["modeearly"] = ("test input" if "modeearly" in substitutes
-                                       else netlist_of(setting_folder(bench_root("modeearly"), "tt", "tchange", EARLY[0])))
 
     # power split and the model
     figures["power"] = read_power(bench_root("power"))

@@ -6,7 +6,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
 from datasheet import (by_corner, deck_parameter, instances, meas_figure, provenance, read_model,  # noqa: E402
-                       read_power, read_values, read_waves, samples, setting_folder, spread, worst)
+                       read_power, read_values, read_waves, samples, spread, worst)
 
 CASES = Path(__file__).resolve().parent / "cases"
 VALUES = CASES / "datasheet_values.csv"
@@ -66,24 +66,6 @@ class Values(unittest.TestCase):
             path.write_text(text.replace("tt code=22 sample 3", "tt code=22 sample 4"))
             with self.assertRaises(ValueError):
                 samples(read_values(path), "trip_typical", code=22)
-
-
-class Folders(unittest.TestCase):
-    def test_setting_folder(self):
-        with tempfile.TemporaryDirectory() as folder:
-            root = Path(folder)
-            with self.assertRaises(ValueError):
-                setting_folder(root, "tt", "tchange", 20)
-            (root / "tt_tchange_20").mkdir()
-            (root / "tt_tchange_200").mkdir()
-            self.assertEqual(setting_folder(root, "tt", "tchange", 20), root / "tt_tchange_20")
-            (root / "ss_cold_tchange_40.0").mkdir()
-            self.assertEqual(setting_folder(root, "ss_cold", "tchange", 40), root / "ss_cold_tchange_40.0")
-            (root / "tt_tchange_20.0").mkdir()
-            with self.assertRaises(ValueError):
-                setting_folder(root, "tt", "tchange", 20)
-            with self.assertRaises(ValueError):
-                setting_folder(root, "ff_hot", "tchange", 20)
 
 
 class Logs(unittest.TestCase):
